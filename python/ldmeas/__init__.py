@@ -1,0 +1,2 @@
+class MeasureError(Exception):
+    """A waveform or table that cannot give a trustworthy figure."""

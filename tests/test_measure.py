@@ -1,0 +1,263 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+import ld_post  # noqa: E402
+from ldmeas import MeasureError  # noqa: E402
+from ldmeas.rf import available_dbm, dbm, p1db, rollett, worst  # noqa: E402
+from ldmeas.tone import cycle_amplitudes, phasor, segments, settle_time  # noqa: E402
+from ldmeas.waveform import edges, read_table, settle_level  # noqa: E402
+
+F0 = 1.95e9
+
+
+def uneven_time(stop, points_per_cycle=40, seed=3):
+    """A transient-like time axis with uneven steps, as ngspice gives."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.5, 1.5, int(stop * F0 * points_per_cycle)) / (F0 * points_per_cycle)
+    return np.concatenate([[0.0], np.cumsum(steps)])
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# TONE
+def test_phasor_amplitude_and_phase():
+    t = uneven_time(20e-9)
+    v = 0.3 * np.cos(2 * np.pi * F0 * t + 0.7) + 0.05
+    value = phasor(t, v, F0, 5e-9, 20)
+    assert abs(value) == pytest.approx(0.3, rel=5e-3)
+    assert np.angle(value) == pytest.approx(0.7, abs=1e-2)
+
+
+def test_phasor_ignores_harmonics():
+    t = uneven_time(20e-9)
+    v = 0.2 * np.sin(2 * np.pi * F0 * t) + 0.1 * np.cos(2 * np.pi * 2 * F0 * t)
+    value = phasor(t, v, F0, 2e-9, 30)
+    assert abs(value) == pytest.approx(0.2, rel=5e-3)
+    assert np.angle(value) == pytest.approx(-np.pi / 2, abs=1e-2)
+
+
+def test_phasor_window_outside_waveform_fails():
+    t = uneven_time(5e-9)
+    with pytest.raises(MeasureError):
+        phasor(t, np.cos(2 * np.pi * F0 * t), F0, 4e-9, 10)
+
+
+def test_phasor_time_running_backwards_fails():
+    t = uneven_time(5e-9)
+    t[100] = t[98]
+    with pytest.raises(MeasureError):
+        phasor(t, np.cos(2 * np.pi * F0 * t), F0, 0, 5)
+
+
+def step_response(t, before, after, t_event, tau):
+    envelope = np.where(t < t_event, before, after + (before - after) * np.exp(-(t - t_event) / tau))
+    return envelope * np.cos(2 * np.pi * F0 * t)
+
+
+def expected_settle(before, after, tau, tol_db=0.5):
+    times = np.linspace(0, 20 * tau, 200001)
+    envelope = after + (before - after) * np.exp(-times / tau)
+    outside = np.nonzero(np.abs(20 * np.log10(envelope / after)) > tol_db)[0]
+    return times[outside[-1]]
+
+
+@pytest.mark.parametrize("before, after", [(1.0, 2.0), (2.0, 0.8)])
+def test_settle_time_of_exponential_step(before, after):
+    t = uneven_time(300e-9)
+    tau = 20e-9
+    v = step_response(t, before, after, 50e-9, tau)
+    ends, amplitudes = cycle_amplitudes(t, v, F0, 50e-9, 299e-9)
+    measured = settle_time(ends, amplitudes, 50e-9, 40, 0.5)
+    assert measured == pytest.approx(expected_settle(before, after, tau), abs=1.2e-9)
+
+
+def test_settle_time_still_moving_fails():
+    t = uneven_time(100e-9)
+    v = step_response(t, 1.0, 2.0, 10e-9, 200e-9)
+    ends, amplitudes = cycle_amplitudes(t, v, F0, 10e-9, 99e-9)
+    with pytest.raises(MeasureError):
+        settle_time(ends, amplitudes, 10e-9, 40, 0.5)
+
+
+def test_segments_of_staircase():
+    t = uneven_time(60e-9)
+    levels = np.where(t < 20e-9, 0.1, np.where(t < 40e-9, 0.2, 0.4))
+    ends, amplitudes = cycle_amplitudes(t, levels * np.cos(2 * np.pi * F0 * t), F0, 0, t[-1])
+    found = segments(ends, amplitudes, F0)
+    assert len(found) == 3
+    assert found[1][0] == pytest.approx(20e-9, abs=1 / F0)
+    assert found[2][0] == pytest.approx(40e-9, abs=1 / F0)
+
+
+# POWER AND COMPRESSION
+def test_dbm_of_known_sine():
+    assert dbm(1.0) == pytest.approx(10.0, abs=1e-9)
+    assert available_dbm(2.0) == pytest.approx(10.0, abs=1e-9)
+
+
+def test_p1db_of_known_curve():
+    pin = np.arange(-20.0, -3.0, 1.0)
+    gain = np.where(pin <= -10, 20.0, 20.0 - 0.5 * (pin + 10))
+    pin_1db, pout_1db = p1db(pin, pin + gain)
+    assert pin_1db == pytest.approx(-8.0, abs=1e-9)
+    assert pout_1db == pytest.approx(11.0, abs=1e-9)
+
+
+def test_p1db_without_compression_fails():
+    pin = np.arange(-20.0, -10.0, 1.0)
+    with pytest.raises(MeasureError):
+        p1db(pin, pin + 20)
+
+
+def test_p1db_with_falling_input_fails():
+    pin = np.arange(-4.0, -21.0, -1.0)
+    with pytest.raises(MeasureError):
+        p1db(pin, pin + 20)
+
+
+def test_rollett_of_matched_attenuator():
+    k, delta = rollett([0], [0.5], [0.5], [0])
+    assert k[0] == pytest.approx(2.125)
+    assert delta[0] == pytest.approx(0.25)
+
+
+def test_rollett_of_amplifier_with_feedback():
+    k, delta = rollett([0.0], [0.2], [10.0], [0.0])
+    assert k[0] == pytest.approx(1.25)
+    assert delta[0] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("values", [[3.0, -1.0, 7.0], [7.0, -1.0, 3.0]])
+def test_worst_in_both_orders(values):
+    assert worst(values, "max") == 7.0
+    assert worst(values, "min") == -1.0
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        worst([], "max")
+    with pytest.raises(MeasureError):
+        worst([1.0, float("nan")], "min")
+
+
+# WAVEFORMS
+def test_edges_of_square_wave():
+    t = np.linspace(0, 10e-9, 1001)
+    v = np.where((t > 2e-9) & (t < 6e-9), 1.2, 0.0)
+    found = edges(t, v, 0.6)
+    assert [direction for _, direction in found] == [1, -1]
+    assert found[0][0] == pytest.approx(2e-9, abs=2e-11)
+
+
+def test_settle_level_of_exponential():
+    t = np.linspace(0, 1e-6, 10001)
+    v = 50e-3 * (1 - np.exp(-t / 100e-9))
+    assert settle_level(t, v, 0.0, 0.9e-6, 0.02) == pytest.approx(100e-9 * np.log(50), rel=2e-3)
+
+
+def test_read_table_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_table(tmp_path / "absent.dat")
+
+
+def test_read_table_garbled_line_fails(tmp_path):
+    path = tmp_path / "garbled.dat"
+    path.write_text("time out\n0 1\n1e-9 x\n")
+    with pytest.raises(MeasureError):
+        read_table(path)
+
+
+def test_read_table_short_line_fails(tmp_path):
+    path = tmp_path / "short.dat"
+    path.write_text("time out\n0 1\n1e-9\n")
+    with pytest.raises(MeasureError):
+        read_table(path)
+
+
+def test_read_table_nan_fails(tmp_path):
+    path = tmp_path / "nan.dat"
+    path.write_text("time out\n0 1\n1e-9 nan\n")
+    with pytest.raises(MeasureError):
+        read_table(path)
+
+
+# BENCH FIGURES
+def modestep_table(path, gain_high, gain_low, tau):
+    t = uneven_time(900e-9)
+    to_low, to_high = 300e-9, 600e-9
+    source = 0.035 * np.cos(2 * np.pi * F0 * t)
+    high = 0.0175 * 10 ** (gain_high / 20)
+    low = 0.0175 * 10 ** (gain_low / 20)
+    envelope = np.where(t < to_low, high, np.where(
+        t < to_high, low + (high - low) * np.exp(-(t - to_low) / tau),
+        high + (low - high) * np.exp(-(t - to_high) / tau)))
+    mode = np.where((t > to_low) & (t < to_high), 0.0, 1.2)
+    write_table(path / "modestep.dat", {"time": t, "src": source, "out": envelope * np.cos(2 * np.pi * F0 * t + 1.0), "mode": mode})
+    return high, low
+
+
+def test_modestep_figures(tmp_path, capsys, monkeypatch):
+    high, low = modestep_table(tmp_path, 23.0, 20.0, 15e-9)
+    monkeypatch.setattr(sys, "argv", ["ld_post", "modestep", "--folder", str(tmp_path)])
+    assert ld_post.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["gain_high_db"]) == pytest.approx(23.0, abs=0.02)
+    assert float(figures["gain_low_db"]) == pytest.approx(20.0, abs=0.02)
+    assert float(figures["settle_low_ns"]) == pytest.approx(1e9 * expected_settle(high, low, 15e-9), abs=1.2)
+    assert float(figures["settle_high_ns"]) == pytest.approx(1e9 * expected_settle(low, high, 15e-9), abs=1.2)
+
+
+def test_modestep_missing_waveform_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sys, "argv", ["ld_post", "modestep", "--folder", str(tmp_path)])
+    assert ld_post.main() == 1
+
+
+def test_compression_figures(tmp_path, capsys, monkeypatch):
+    step = 60e-9
+    pins = np.arange(-20.0, -3.0, 1.0)
+    t = uneven_time(step * len(pins))
+    index = np.minimum((t // step).astype(int), len(pins) - 1)
+    gain = np.where(pins <= -10, 20.0, 20.0 - 0.4 * (pins + 10))
+    source = 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (pins / 10))
+    out = np.sqrt(2 * 50 * 1e-3 * 10 ** ((pins + gain) / 10))
+    vce = 0.8 + 0.05 * index
+    write_table(tmp_path / "p1db.dat", {
+        "time": t, "src": source[index] * np.cos(2 * np.pi * F0 * t),
+        "out": -out[index] * np.cos(2 * np.pi * F0 * t), "vce_q1": vce, "vds_m1": 2 * vce})
+    monkeypatch.setattr(sys, "argv", ["ld_post", "p1db", "--folder", str(tmp_path)])
+    assert ld_post.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["op1db_dbm"]) == pytest.approx(11.5, abs=0.05)
+    assert float(figures["ip1db_dbm"]) == pytest.approx(-7.5, abs=0.05)
+    assert float(figures["vce_peak_v"]) == pytest.approx(0.8 + 0.05 * 13)
+    assert float(figures["vds_peak_v"]) == pytest.approx(2 * (0.8 + 0.05 * 13))
+
+
+def test_sp_figures(tmp_path, capsys, monkeypatch):
+    for name, frequency in (("sp_band.dat", np.linspace(1.9e9, 2.0e9, 11)), ("sp_wide.dat", np.geomspace(1e8, 1e10, 9))):
+        count = len(frequency)
+        s11 = np.full(count, 0.2 + 0.1j)
+        s11[3] = 0.3
+        write_table(tmp_path / name, {
+            "frequency": frequency, "s11r": s11.real, "s11i": s11.imag,
+            "s12r": np.full(count, 0.01), "s12i": np.zeros(count),
+            "s21r": np.full(count, -10.0), "s21i": np.zeros(count),
+            "s22r": np.full(count, 0.1), "s22i": np.zeros(count)})
+    monkeypatch.setattr(sys, "argv", ["ld_post", "sp", "--folder", str(tmp_path)])
+    assert ld_post.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["s21_db"]) == pytest.approx(20.0, abs=1e-6)
+    assert float(figures["s11_max_db"]) == pytest.approx(20 * np.log10(0.3), abs=1e-6)
+    k, delta = rollett([0.3], [0.01], [-10.0], [0.1])
+    assert float(figures["k_min"]) == pytest.approx(k[0], rel=1e-5)
+    assert float(figures["delta_max"]) == pytest.approx(delta[0], rel=1e-5)
