@@ -1,14 +1,16 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+CONFIG := signoff/ledge_drive.toml
 export PDK_ROOT
 
 CELLS := $(basename $(notdir $(wildcard xschem/ld_*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+COSIM := build/cosim/ld_seq_cosim.so
 
-.PHONY: all netlists clean
+.PHONY: all netlists cosim deps main test pytest clean
 
-all: netlists
+all: netlists cosim
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -19,6 +21,31 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/netlist $*.sch
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line" >&2; rm -f $@; exit 1; }
+
+# SEQUENCER MODEL
+cosim: $(COSIM)
+
+# vlnggen names its output only after a source ending in .v, so with .sv sources it writes build/cosim/.so.
+$(COSIM): rtl/ld_seq.sv rtl/ld_seq_cosim.sv
+	@mkdir -p build/cosim
+	rm -f build/cosim/.so
+	cd build/cosim && ngspice vlnggen -- --top-module ld_seq_cosim ../../rtl/ld_seq.sv ../../rtl/ld_seq_cosim.sv
+	mv build/cosim/.so $@
+
+# SET-UP AND RUNS
+deps:
+	scripts/setup
+
+main: deps all
+	signoff sim $(CONFIG) modestep --corner tt
+	signoff sim $(CONFIG) selftest --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: deps all
+	signoff run $(CONFIG)
+	$(PYTHON) -m pytest -q tests
 
 clean:
 	rm -rf build

@@ -66,6 +66,9 @@ def modestep(folder):
 def compression(folder):
     table = read_table(folder / "p1db.dat")
     t, source, out = (column(table, n) for n in ("time", "src", "out"))
+    table = read_table(folder / "stress.dat")
+    if len(column(table, "time")) != len(t) or np.any(column(table, "time") != t):
+        raise MeasureError("the stress waveforms are not on the tone's time axis")
     ends, amplitudes = cycle_amplitudes(t, source, F0, t[0], t[-1])
     steps = segments(ends, amplitudes, F0)
     pin, pout, stress = [], [], []
@@ -94,18 +97,60 @@ def compression(folder):
 def power(folder):
     table = read_table(folder / "power.dat")
     t, mode = column(table, "time"), column(table, "mode")
-    changes = edges(t, mode, 0.5 * np.max(mode))
-    if not changes or changes[0][1] != -1:
-        raise MeasureError("expected the mode to fall after start-up")
-    to_low = changes[0][0]
+    falls = [time for time, direction in edges(t, mode, 0.5 * np.max(mode)) if direction < 0]
+    if len(falls) != 1:
+        raise MeasureError(f"expected the mode to fall once after start-up, found {len(falls)} falls")
+    to_low = falls[0]
     final_from = to_low - 50e-9
-    ramp = column(table, "ramp_start")[0]
-    times = [settle_level(t[t < to_low], column(table, name)[t < to_low], ramp, final_from, 0.02)
+    times = [settle_level(t[t < to_low], column(table, name)[t < to_low], 0.0, final_from, 0.02)
              for name in ("i_stage1", "i_stage2")]
     show("startup_ns", 1e9 * worst(times, "max"))
 
 
-BENCHES = {"sp": sp, "modestep": modestep, "p1db": compression, "power": power}
+# SELF-TEST
+STATE = ("mode_eff", "mode_sense", "check_ref", "sel1", "sel0", "en")
+BEFORE_CHANGE = 3e-9
+SHORTEST_STEP = 100e-9
+
+
+def selftest(folder):
+    table = read_table(folder / "selftest.dat")
+    for name in ("atest", "sense1", "sense2", "tap_08", "tap_12", "ladder_bottom"):
+        column(table, name)
+    t, vddl = column(table, "time"), column(table, "vddl")
+    bits = np.column_stack([column(table, name) > 0.5 * vddl for name in STATE])
+    changes = np.nonzero(np.any(bits[1:] != bits[:-1], axis=1))[0] + 1
+    starts = np.concatenate([[0], changes])
+    stops = np.concatenate([changes, [len(t)]])
+    # The buffered outputs do not switch at one instant, so runs shorter than a step are the edges between steps.
+    powered = vddl > 0.9 * np.max(vddl)
+    steps = [(start, stop) for start, stop in zip(starts, stops)
+             if bits[start, STATE.index("en")] and powered[start] and t[stop - 1] - t[start] >= SHORTEST_STEP]
+    if not steps:
+        raise MeasureError("the sequencer never enabled the test mux")
+    margins = []
+    for number, (start, stop) in enumerate(steps):
+        end = t[stop - 1] - BEFORE_CHANGE if stop < len(t) else t[-1]
+        at = max(start, int(np.searchsorted(t, end)) - 1)
+        level = {name: column(table, name)[at] for name in table}
+        for name in ("sense1", "sense2"):
+            show(f"step{number}_{name}_v", level[name])
+        if bits[start, STATE.index("check_ref")]:
+            show(f"step{number}_bottom_ratio", level["ladder_bottom"] / level["vddl"])
+            continue
+        drop = level["vddl"] - level["atest"]
+        show(f"step{number}_drop_mv", 1e3 * drop)
+        if bits[start, STATE.index("sel1")]:
+            continue
+        low_edge, high_edge = level["vddl"] - level["tap_08"], level["vddl"] - level["tap_12"]
+        show(f"step{number}_tap_08_drop_mv", 1e3 * low_edge)
+        show(f"step{number}_tap_12_drop_mv", 1e3 * high_edge)
+        margins.append(min(drop - low_edge, high_edge - drop))
+    if margins:
+        show("window_margin_mv", 1e3 * worst(margins, "min"))
+
+
+BENCHES = {"sp": sp, "modestep": modestep, "p1db": compression, "power": power, "selftest": selftest}
 
 
 def main():

@@ -232,8 +232,8 @@ def test_compression_figures(tmp_path, capsys, monkeypatch):
     out = np.sqrt(2 * 50 * 1e-3 * 10 ** ((pins + gain) / 10))
     vce = 0.8 + 0.05 * index
     write_table(tmp_path / "p1db.dat", {
-        "time": t, "src": source[index] * np.cos(2 * np.pi * F0 * t),
-        "out": -out[index] * np.cos(2 * np.pi * F0 * t), "vce_q1": vce, "vds_m1": 2 * vce})
+        "time": t, "src": source[index] * np.cos(2 * np.pi * F0 * t), "out": -out[index] * np.cos(2 * np.pi * F0 * t)})
+    write_table(tmp_path / "stress.dat", {"time": t, "vce_q1": vce, "vce_q2": vce - 0.1, "vds_m1": 2 * vce})
     monkeypatch.setattr(sys, "argv", ["ld_post", "p1db", "--folder", str(tmp_path)])
     assert ld_post.main() == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -261,3 +261,38 @@ def test_sp_figures(tmp_path, capsys, monkeypatch):
     k, delta = rollett([0.3], [0.01], [-10.0], [0.1])
     assert float(figures["k_min"]) == pytest.approx(k[0], rel=1e-5)
     assert float(figures["delta_max"]) == pytest.approx(delta[0], rel=1e-5)
+
+
+def selftest_table(path, drops, drop_columns=True):
+    t = np.arange(0, 4000e-9, 1e-9)
+    vddl = np.full(len(t), 1.2)
+    step = np.clip(((t - 500e-9) // 600e-9).astype(int) + 1, 0, 6)
+    states = {  # mode_eff mode_sense check_ref sel1 sel0 en
+        0: (1, 1, 0, 0, 0, 0), 1: (1, 1, 1, 0, 0, 1), 2: (1, 1, 0, 0, 0, 1), 3: (1, 1, 0, 0, 1, 1),
+        4: (0, 0, 0, 0, 0, 1), 5: (0, 0, 0, 0, 1, 1), 6: (1, 1, 0, 1, 0, 1)}
+    bits = np.array([states[s] for s in step], dtype=float) * 1.2
+    atest = 1.2 - np.array([0.0, 0.0, *drops, 0.1])[step]
+    columns = {"time": t, "vddl": vddl, "atest": atest}
+    columns.update({name: bits[:, index] for index, name in enumerate(ld_post.STATE)})
+    columns.update({"sense1": atest, "sense2": atest, "ladder_bottom": np.full(len(t), 0.72)})
+    if drop_columns:
+        columns.update({"tap_08": np.full(len(t), 0.96), "tap_12": np.full(len(t), 0.84)})
+    write_table(path / "selftest.dat", columns)
+
+
+@pytest.mark.parametrize("drops, margin", [((0.30, 0.29, 0.31, 0.33), 30.0), ((0.33, 0.31, 0.29, 0.25), 10.0)])
+def test_selftest_figures(tmp_path, capsys, monkeypatch, drops, margin):
+    selftest_table(tmp_path, drops)
+    monkeypatch.setattr(sys, "argv", ["ld_post", "selftest", "--folder", str(tmp_path)])
+    assert ld_post.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["step0_bottom_ratio"]) == pytest.approx(0.6)
+    assert float(figures["step3_drop_mv"]) == pytest.approx(1e3 * drops[2])
+    assert float(figures["step1_tap_08_drop_mv"]) == pytest.approx(240.0)
+    assert float(figures["window_margin_mv"]) == pytest.approx(margin)
+
+
+def test_selftest_without_taps_fails(tmp_path, monkeypatch):
+    selftest_table(tmp_path, (0.30, 0.30, 0.30, 0.30), drop_columns=False)
+    monkeypatch.setattr(sys, "argv", ["ld_post", "selftest", "--folder", str(tmp_path)])
+    assert ld_post.main() == 1

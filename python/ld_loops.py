@@ -1,0 +1,121 @@
+import os
+import sys
+from pathlib import Path
+
+from ldmeas import MeasureError
+from ldmeas.loop import Break, Sweep, instance_paths, least_margin, logical_lines, measure_loops, subckt_ports
+
+ROOT = Path(__file__).resolve().parents[1]
+TOP = ROOT / "spice" / "ledge_drive.spice"
+COIL = ROOT / "spice" / "ld_coil.spice"
+CORE = "ld_core"
+
+# LOOPS
+# Each stage's mirror loop is cut between its head and the follower's base. Instances are named as netlisted (xschem
+# adds the X), and a follower split into parallel copies must list every copy.
+BREAKS = {
+    "stage1": Break("ld_stage1", ("XQF",), "b"),
+    "stage2": Break("ld_stage2", ("XQF",), "b"),
+}
+SWEEP = Sweep(start_hz=10, stop_hz=200e9, points_per_decade=40)
+
+# MODES
+# The deck starts in high mode, so low mode only pulls the two mode inputs down.
+MODES = {"high": [], "low": ["alter vmode dc=0"]}
+
+CIRCUIT = [
+    "vvcc vcc 0 {vdd}",
+    "vvddl vddl 0 {vlogic}",
+    "iiref 0 iref 50u",
+    "vmode mode_d 0 dc {vlogic}",
+    "vlow low_d 0 0",
+    "catest atest 0 10p",
+    "rsrc rfin 0 50",
+    "rload rfout 0 50",
+    f"xdut rfin rfout vcc vddl 0 iref atest mode_d mode_d low_d low_d low_d low_d low_ok high_ok {CORE}",
+]
+
+
+def show(name, value):
+    print(f"{name} = {value:.9g}")
+
+
+def required_file(variable):
+    value = os.environ.get(variable)
+    if not value:
+        raise MeasureError(f"${variable} is not set")
+    path = Path(value)
+    if not path.exists():
+        raise MeasureError(f"${variable}: {path}: no such file or folder")
+    return path
+
+
+def library_includes(netlist):
+    """The coil model and the kit's standard cells, each unless the netlist already defines what the core takes from it."""
+    stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    defined, includes = subckt_ports(logical_lines(netlist)), []
+    for cell, library in (("ld_coil", COIL), ("sg13g2_buf_2", stdcells)):
+        if cell in defined:
+            continue
+        if not library.is_file():
+            raise MeasureError(f"{library}: no such file")
+        includes.append(f".include {library}")
+    return includes
+
+
+def core_paths(top):
+    """The instance path of each probed cell in the deck, found in ld_core."""
+    paths = {}
+    for loop, where in BREAKS.items():
+        found = instance_paths(top, CORE, where.cell)
+        if len(found) != 1:
+            raise MeasureError(f"{CORE} holds {len(found)} instances of {where.cell}, where the bench expects one")
+        paths[loop] = f"xdut.{found[0]}"
+    return paths
+
+
+def main():
+    try:
+        header = required_file("SIGNOFF_HEADER")
+        netlist = required_file("SIGNOFF_NETLIST").read_text()
+        folder = required_file("SIGNOFF_DIR")
+        if not TOP.is_file():
+            raise MeasureError(f"{TOP}: no such file")
+        top = TOP.read_text()
+        before = [f".include {header}"]
+        circuit = [*library_includes(netlist), f".include {TOP}", *CIRCUIT]
+        results, heads, notes = measure_loops(folder, netlist, BREAKS, core_paths(top), MODES, SWEEP, before, circuit,
+                                              title="* ledge-drive bias loops, Tian probes at each follower's base")
+    except MeasureError as error:
+        print(f"ld_loops: {error}", file=sys.stderr)
+        return 1
+
+    for note in notes:
+        print(f"note: {note}")
+    for (loop, mode), head in heads.items():
+        show(f"head_{loop}_{mode}_v", head)
+    for (loop, mode), found in results.items():
+        name = f"{loop}_{mode}"
+        if found.pm_deg is None:
+            print(f"{name}: the loop gain peaks at {found.peak_gain_db:.2f} dB and never reaches 1, "
+                  "so the loop cannot oscillate and has no phase margin; it is left out of pm_min_deg")
+        else:
+            show(f"pm_{name}_deg", found.pm_deg)
+            show(f"ugf_{name}_hz", found.ugf_hz)
+        if found.gm_db is None:
+            print(f"{name}: the phase stays above -180 deg up to {SWEEP.stop_hz:.3g} Hz, so there is no gain margin")
+        else:
+            show(f"gm_{name}_db", found.gm_db)
+        show(f"lf_gain_{name}_db", found.low_gain_db)
+    try:
+        worst, margin = least_margin({f"{loop}_{mode}": found.pm_deg for (loop, mode), found in results.items()})
+    except MeasureError as error:
+        print(f"ld_loops: {error}", file=sys.stderr)
+        return 1
+    show("pm_min_deg", margin)
+    print(f"least phase margin: {worst}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
