@@ -30,6 +30,7 @@ xdut rfin rfout vcc vddl 0 iref mode test clk pass done atest ledge_drive
 
 .save v(src) v(rfout) v(mode)
 .control
+set stress_from = 400n
 tran 12.8p 1200n 0 12.8p
 let src = v(src)
 let out = v(rfout)

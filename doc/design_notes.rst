@@ -4,6 +4,32 @@ Design notes
 Each design failure met on the way is kept here with its cause and fix. Figures come from the block benches in
 benches/blocks (run with scripts/blocksim) or from signoff's runs of the benches in benches/, on the schematic.
 
+RF chain
+--------
+
+* **Negative input resistance at stage 2 (about -5 ohm, K below 0).** The kit's sg13_hv NMOS model puts a fixed
+  35 ohm of gate resistance in each instance, whatever its width or finger count. On the 3000 um cascode this made
+  the source inductive, and the array's Cbc turned that into negative conductance. The cascode is now ten
+  instances (m=10 on the kit device), so its source looks like a 3 ohm resistor.
+* **About 41 dB of gain with lossless matches,** which compressed a -25 dBm tone in low mode. The input match is
+  now resistive and uses up about 17 dB of the excess gain. Its noise figure is high, and the specification has no
+  noise row.
+* **About 11 dB of gain spread over the corners, 17 dB at slow hot.** rsil's +3100 ppm/K in both stages'
+  degeneration moved gm x Re with temperature. Stage 2's ballast, its reference and its replica are rppd. The input
+  network has an rsil shunt and an rppd series resistor, so it partly compensates with temperature.
+* **Stage 1 settled with a 40 ns time constant after a change to low mode.** The follower only sources current,
+  so about 30 uA had to discharge 27 pF of input DC blocks. The input capacitors total 5 pF or less.
+* **Mirror phase margin of 50 to 52 degrees in low mode,** from the pole of the base resistor with the reference
+  diode's input capacitance and from the follower's output resistance. An 80 fF feedforward capacitor across the
+  base resistor and a bleed on each base line raise it to 56.5 degrees at typical (loops bench).
+* **gm x Z of stage 2 moved 2.25 dB between modes.** The inter-stage shunt went from 115 to 140 ohm, and its
+  switched segment from 371 to 330 ohm. The difference is now 1.06 dB.
+* **The stage-2 follower reached 1.61 V of Vce under overdrive at fast cold.** Its collector now sits on a
+  1.5 kohm and 11 kohm divider at about 0.88 of vcc. This costs 0.17 mA and raises the slow-cold head to 1.688 V.
+* **The mode ratio is 2.496, not 2.5.** The array's Vce rises 0.16 V in low mode as the cascode's Vgs falls, and
+  the reference's does not, so Early effect leaves 0.15%. A reference that tracks the cascode is outside the
+  architecture, and the ratio rows allow 2.4 to 2.6.
+
 Sense, window and detector
 --------------------------
 

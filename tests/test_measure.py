@@ -296,3 +296,47 @@ def test_selftest_without_taps_fails(tmp_path, monkeypatch):
     selftest_table(tmp_path, (0.30, 0.30, 0.30, 0.30), drop_columns=False)
     monkeypatch.setattr(sys, "argv", ["ld_post", "selftest", "--folder", str(tmp_path)])
     assert ld_post.main() == 1
+
+
+def detector_table(path, slope=0.03):
+    step = 60e-9
+    pouts = np.arange(-1.0, 12.0, 1.0)
+    t = uneven_time(step * len(pouts))
+    index = np.minimum((t // step).astype(int), len(pouts) - 1)
+    out = np.sqrt(2 * 50 * 1e-3 * 10 ** (pouts / 10))
+    write_table(path / "detector.dat", {
+        "time": t, "src": (1 + 0.5 * index) * np.cos(2 * np.pi * F0 * t),
+        "out": out[index] * np.cos(2 * np.pi * F0 * t), "atest": 0.2 + slope * pouts[index]})
+
+
+@pytest.mark.parametrize("offset_v, error", [(0.0, 0.0), (0.03, 1.0), (-0.06, 2.0)])
+def test_detector_error_against_curve(tmp_path, capsys, monkeypatch, offset_v, error):
+    detector_table(tmp_path)
+    curve = tmp_path / "curve.txt"
+    powers = np.arange(0.0, 11.0, 2.0)
+    curve.write_text("# test curve\n" + "".join(f"{p} {0.2 + 0.03 * p + offset_v}\n" for p in powers))
+    monkeypatch.setattr(ld_post, "CURVE", curve)
+    monkeypatch.setattr(sys, "argv", ["ld_post", "detector", "--folder", str(tmp_path)])
+    assert ld_post.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["error_db"]) == pytest.approx(error, abs=0.03)
+
+
+def test_detector_without_curve_fails(tmp_path, monkeypatch):
+    detector_table(tmp_path)
+    monkeypatch.setattr(ld_post, "CURVE", tmp_path / "absent.txt")
+    monkeypatch.setattr(sys, "argv", ["ld_post", "detector", "--folder", str(tmp_path)])
+    assert ld_post.main() == 1
+
+
+def test_detector_curve_round_trip(tmp_path, capsys, monkeypatch):
+    detector_table(tmp_path)
+    curve = tmp_path / "curve.txt"
+    monkeypatch.setattr(sys, "argv", ["ld_post", "detector", "--folder", str(tmp_path), "--write-curve", str(curve)])
+    assert ld_post.main() == 0
+    assert curve.read_text().startswith("# Nominal detector transfer")
+    monkeypatch.setattr(ld_post, "CURVE", curve)
+    monkeypatch.setattr(sys, "argv", ["ld_post", "detector", "--folder", str(tmp_path)])
+    assert ld_post.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["error_db"]) == pytest.approx(0.0, abs=0.01)

@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 720 -30 0 1 {name=l19 lab=out}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l20 lab=g}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l21 lab=x}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l22 lab=gnd}
-T {540 um: Vgs 1.1 V at 9 mA with body effect; m=10 splits the gate resistance} 770 -25 0 0 0.2 0.2 {}
+T {540 um: Vgs 1.1 V at 9 mA with body effect; m=10 splits the model gate resistance} 770 -25 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 150 0 0 {name=R2 w=1u l=4u body=gnd model=rppd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 700 120 0 1 {name=l23 lab=vcc}
 C {devices/lab_pin.sym} 700 180 0 1 {name=l24 lab=g}

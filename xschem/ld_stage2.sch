@@ -20,7 +20,7 @@ T {50 units of Nx=10, 0.1 mA per emitter at 50 mA, the density of QD1} 70 -25 0 
 C {sg13g2_pr/rppd.sym} 0 150 0 0 {name=R1[49:0] w=4u l=0.93u body=gnd model=rppd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 120 0 1 {name=l5 lab=e[49:0]}
 C {devices/lab_pin.sym} 0 180 0 1 {name=l6 lab=gnd}
-T {77.6 ohm ballast per unit: gm x Re = 3 at 50 mA (rppd keeps the gain flat with temperature)} 70 125 0 0 0.2 0.2 {}
+T {77.6 ohm ballast per unit: gm x Re = 3 at 50 mA; rppd drifts less than rsil, so the gain drifts less} 70 125 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=QR Nx=5 model=npn13G2 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l7 lab=rep2}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l8 lab=brep}
@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 720 -30 0 1 {name=l21 lab=out}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l22 lab=g}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l23 lab=x}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l24 lab=gnd}
-T {3000 um: Vgs 1.1 V at 50 mA with body effect; m=10 also splits the gate resistance, which made the source inductive} 770 -25 0 0 0.2 0.2 {}
+T {3000 um: Vgs 1.1 V at 50 mA with body effect; m=10 splits the model gate resistance (35 ohm a device), which made the source inductive} 770 -25 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 150 0 0 {name=R2 w=1u l=4u body=gnd model=rppd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 700 120 0 1 {name=l25 lab=vcc}
 C {devices/lab_pin.sym} 700 180 0 1 {name=l26 lab=g}

@@ -29,6 +29,7 @@ xdut rfin rfout vcc vddl 0 iref mode test clk pass done atest ledge_drive
 .tran 12.8p {t_stop} 0 12.8p
 .save v(src) v(rfout)
 .control
+set stress_from = 400n
 run
 let src = v(src)
 let out = v(rfout)

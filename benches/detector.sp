@@ -1,0 +1,40 @@
+ledge-drive detector transfer, tone steps from 0 to 10 dBm output
+.include $ROOT/spice/ledge_drive.spice
+
+* SUPPLIES AND BIAS
+vvcc vcc 0 pwl(0 0 100n {vdd})
+vvddl vddl 0 pwl(0 0 100n {vlogic})
+iiref 0 iref pwl(0 0 100n 50u)
+
+* STATIC LOGIC
+* The sequencer's done state in high mode: the test mux reads vdet onto atest and the tester's 10 pF.
+vmode mode_d 0 pwl(0 0 100n {vlogic})
+vref ref_d 0 0
+vsel0 sel0_d 0 0
+vsel1 sel1_d 0 pwl(0 0 100n {vlogic})
+ven en_d 0 pwl(0 0 100n {vlogic})
+catest atest 0 10p
+
+* STEPPED TONE
+* The first level holds through start-up; each later level adds 1 dB for one step.
+.param pin_first=-27 levels=18 t_first=400n t_step=100n
+.param t_stop={t_first + (levels - 1)*t_step}
+bsrc src 0 v = {sqrt(8*50*1e-3)} * pow(10, (pin_first + (time >= t_first ? floor((time - t_first)/t_step) + 1 : 0))/20)
++ * sin(2*3.14159265358979*1.95e9*time)
+rsrc src rfin 50
+rload rfout 0 50
+
+xdut rfin rfout vcc vddl 0 iref atest mode_d mode_d ref_d sel0_d sel1_d en_d low_ok high_ok ld_core
+
+.tran 12.8p {t_stop} 0 12.8p
+.save v(src) v(rfout) v(atest)
+.control
+run
+let src = v(src)
+let out = v(rfout)
+let atest = v(atest)
+set wr_singlescale
+set wr_vecnames
+wrdata detector.dat src out atest
+.endc
+.end
