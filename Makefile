@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/ld_*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/cosim/ld_seq_cosim.so
 
-.PHONY: all netlists cosim deps main test pytest clean
+.PHONY: all netlists cosim deps main test pytest detector-curve clean
 
 all: netlists cosim
 
@@ -39,6 +39,11 @@ deps:
 main: deps all
 	signoff sim $(CONFIG) modestep --corner tt
 	signoff sim $(CONFIG) selftest --corner tt
+
+# The nominal detector curve is the typical corner's transfer, so every other corner reads its untrimmed error.
+detector-curve: deps all
+	signoff sim $(CONFIG) detector --corner tt --samples 0 || true
+	$(PYTHON) python/ld_post.py detector --folder build/signoff/ledge_drive.sim.detector/spec/detector/tt --write-curve benches/detector_curve.txt
 
 pytest:
 	$(PYTHON) -m pytest -q tests

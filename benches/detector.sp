@@ -17,7 +17,7 @@ catest atest 0 10p
 
 * STEPPED TONE
 * The first level holds through start-up; each later level adds 1 dB for one step.
-.param pin_first=-27 levels=18 t_first=400n t_step=100n
+.param pin_first=-30 levels=19 t_first=400n t_step=60n
 .param t_stop={t_first + (levels - 1)*t_step}
 bsrc src 0 v = {sqrt(8*50*1e-3)} * pow(10, (pin_first + (time >= t_first ? floor((time - t_first)/t_step) + 1 : 0))/20)
 + * sin(2*3.14159265358979*1.95e9*time)

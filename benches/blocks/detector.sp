@@ -74,43 +74,8 @@ let steps[5] = steps[4]
 let slope_min_mv_db = 1000 * vecmin(steps) / 2
 let slope_max_mv_db = 1000 * vecmax(steps) / 2
 
-* Detector error against the transfer at tt, inverted by linear interpolation between
-* the 2 dB points and extrapolated from the end segments.
-let ptab = vector(6) * 2
-let vtab = vector(6)
-let vtab[0] = 0.13903
-let vtab[1] = 0.17542
-let vtab[2] = 0.22318
-let vtab[3] = 0.28537
-let vtab[4] = 0.36580
-let vtab[5] = 0.46920
-let vm = vector(6)
-let vm[0] = vdet_0dbm_v
-let vm[1] = vdet_2dbm_v
-let vm[2] = vdet_4dbm_v
-let vm[3] = vdet_6dbm_v
-let vm[4] = vdet_8dbm_v
-let vm[5] = vdet_10dbm_v
-let err = vector(6)
-let k = 0
-repeat 6
-  let j = 0
-  let i = 1
-  repeat 4
-    if vm[k] > vtab[i]
-      let j = j + 1
-    end
-    let i = i + 1
-  end
-  let pe = ptab[j] + (vm[k] - vtab[j]) * (ptab[j+1] - ptab[j]) / (vtab[j+1] - vtab[j])
-  let err[k] = abs(pe - ptab[k])
-  let k = k + 1
-end
-let error_db = vecmax(err)
-
 print vdet_off_v vdet_0dbm_v vdet_2dbm_v vdet_4dbm_v vdet_6dbm_v vdet_8dbm_v vdet_10dbm_v vdet_back_v
 print slope_min_mv_db slope_max_mv_db ripple_10dbm_v atest_ripple_10dbm_v
 print loading_0dbm_db loading_10dbm_db settle_rise_ns settle_fall_ns idet_v
-print error_db
 .endc
 .end

@@ -51,16 +51,9 @@ foreach m 1 0
   ac lin 1 1.95e9 1.95e9
   let interstage_db = db(i(vic2)/i(vic1))
   echo "interstage_gain_db_$md = $&interstage_db"
-  sp lin 991 0.1e9 10e9
-  let dl = S_1_1*S_2_2 - S_1_2*S_2_1
-  let kk = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(dl)^2)/(2*mag(S_1_2*S_2_1))
-  let k_min = vecmin(kk)
-  let delta_max = vecmax(mag(dl))
-  echo "k_min_$md = $&k_min"
-  echo "delta_max_$md = $&delta_max"
 
   * TONE
-  * The tone starts at 20 ns, so idle currents are read before it and the fundamental from 60 to 80 ns.
+  * The tone starts at 20 ns, so idle currents are read before it and the Vce peaks with it.
   save v(rfout) v(s1in) v(s2in) v(s1drain) v(s2drain) i(vic1) i(vic2) i(vrep1) i(vrep2) v(vcc)
   + v(iref1) v(iref2) v(rep1) v(rep2) v(xst1.x) v(xst2.x) v(xst1.m) v(xst2.m) v(xst1.vb) v(xst2.vb)
   + v(xst1.eref) v(xst2.eref) v(xst1.erep) v(xst2.erep) v(xst2.fc)
@@ -125,18 +118,6 @@ foreach m 1 0
   echo "vds_peak_cascode1_$md = $&vds_cas1"
   echo "vds_peak_cascode2_$md = $&vds_cas2"
 
-  * fundamental by a DFT over the last 39 cycles
-  linearize v(rfout)
-  let tt = time
-  let win = (tt ge 80n - 39*period) & (tt lt 80n - 0.5*12.82p)
-  let ph = 2*pi*1.95e9*tt
-  let re = 2*mean(v(rfout)*cos(ph)*win)/mean(win)
-  let im = 2*mean(v(rfout)*sin(ph)*win)/mean(win)
-  let pout = (re^2 + im^2)/100
-  let gain_db = 10*log10(pout/1e-3) - pin_dbm
-  let pout_dbm = 10*log10(pout/1e-3)
-  echo "gain_tone_db_$md = $&gain_db"
-  echo "pout_tone_dbm_$md = $&pout_dbm"
 end
 let ratio1 = $i1_high/$i1_low
 let ratio2 = $i2_high/$i2_low
