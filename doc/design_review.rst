@@ -145,15 +145,17 @@ alone, with short ngspice runs on the kit's models.
        cold in high mode. Good parts then read 1.23 and 1.59 of nominal at fast cold, and P1dB falls to about
        9.5 dBm at slow hot.
      - Serious
-     - Open. Planned fixes are a window current taken from a dummy diode, follower and unit, and a larger
-       reference. Both belong to the corner work.
-     - Rows selftest and op1db_high at every corner, listed in signoff/pending until met.
+     - Fixed by S2-2's rule. With the reference diode a unit of the stage, the power bench reads stage 2 at 49.8 to
+       50.8 mA in high mode and 20.0 to 20.4 mA in low mode over the four corners, and P1dB at slow hot is 11.2 dBm.
+     - Rows selftest and op1db_high at every corner; the stage currents that the power bench prints.
    * - S2-4
      - The mirror head is the stage's base voltage plus the follower's Vbe, 1.73 to 1.83 V at slow cold, so the
        diode density is no free knob. A 20 um leg then delivers 35 to 70% of its current.
      - Serious
-     - Open. Budget the head as base plus follower Vbe, with legs of at least 200 um by 2 um per 50 uA.
-     - The least leg margin that the power bench prints at every corner.
+     - The head is budgeted as base plus follower Vbe, with a follower of 80 emitters at about 1.2 uA each. The head
+       is 1.69 V at slow cold, and the DAC's legs (1000 um by 1.5 um for 100 uA) keep 101 mV of Vsd above their
+       saturation voltage there.
+     - The least leg margin that the power bench prints at every corner (dac_margin_high_mv).
    * - S1-5
      - No step expects a reading outside the window, so a stuck decode that feeds both mode registers, or a stuck
        low_ok or high_ok, goes unseen.

@@ -3,16 +3,13 @@ vvcc vcc 0 pwl(0 0 100n {vdd})
 vvddl vddl 0 pwl(0 0 100n {vlogic})
 iiref 0 iref pwl(0 0 100n 50u)
 
-* LOGIC PINS
-.param period={1/26e6}
-vtest test_s 0 0
-rtest test_s test 100
-vmode mode_s 0 pwl(0 0 100n 0 100.5n {mode_level*vlogic})
-rmode mode_s mode 100
-vclk clk_s 0 pulse(0 {vlogic} 10n 0.5n 0.5n {period/2-0.5n} {period})
-rclk clk_s clk 100
-cpass pass 0 1p
-cdone done 0 1p
+* STATIC LOGIC
+* The mode pin holds through the run and test is low, so the sequencer passes the mode straight through. The
+* buffers' inputs carry that level, and the core sits at xdut.xcore as in the benches with the logic.
+.subckt ld_static_logic rfin rfout vcc vddl gnd iref atest mode_d
+xcore rfin rfout vcc vddl gnd iref atest mode_d mode_d gnd gnd gnd gnd low_ok high_ok ld_core
+.ends ld_static_logic
+vmode mode_d 0 pwl(0 0 100n {mode_level*vlogic})
 catest atest 0 10p
 
 * STEPPED TONE
@@ -24,7 +21,7 @@ bsrc src 0 v = {sqrt(8*50*1e-3)} * pow(10, (pin_first + (time >= t_first ? floor
 rsrc src rfin 50
 rload rfout 0 50
 
-xdut rfin rfout vcc vddl 0 iref mode test clk pass done atest ledge_drive
+xdut rfin rfout vcc vddl 0 iref atest mode_d ld_static_logic
 
 .tran 12.8p {t_stop} 0 12.8p
 .save v(src) v(rfout)

@@ -2,7 +2,7 @@
 
 Ledge-drive is a two-stage class-A transmit driver for 1.95 GHz on IHP SG13G2. It takes a tone from a 50 ohm
 source and drives an external power amplifier, a 50 ohm load, with an output 1 dB compression point of at least
-10 dBm. A static mode pin scales the bias of both stages by 2.5, which lowers P1dB by about 7 dB and saves most of
+10 dBm. A static mode pin scales the bias of both stages by 2.5, which lowers P1dB by about 6 dB and saves most of
 the current at back-off. In test mode a sequencer steps through both modes, reads each stage's bias on a window
 comparator and reports pass or fail, so a production tester needs no RF source. An HBT envelope detector on the
 output can be read at the analog test pin.
@@ -46,30 +46,41 @@ Each logic output of ld_seq drives an sg13g2_buf_2 at transistor level before it
 
 ## Results
 
-Every figure below comes from the schematic, simulated in ngspice on the kit's models, with estimated wire loads.
+Every figure below comes from the schematic, simulated in ngspice on the kit's models with estimated wire loads.
 None comes from an extracted layout or from the model, which do not exist yet. Each was printed by the bench named
-beside it, run by `signoff sim signoff/ledge_drive.toml BENCH --corner tt` or by `signoff run`. The table of every
-row at every corner is left in build/signoff/ledge_drive/ by `make test`.
+beside it in one whole `signoff run signoff/ledge_drive.toml`, over the corners of the lock (tt, slow_hot,
+slow_cold, fast_cold) and ten mismatch samples of the self-test at tt. Where a row holds at several corners, the
+worst figure is given with its corner. `make test` leaves the full table in build/signoff/ledge_drive/spec/table.md.
 
-| Figure | Value at tt | Limit | Bench |
-|---|---|---|---|
-| Gain with a -25 dBm tone, high mode | 26.2 dB | at least 18 dB | modestep, schematic |
-| Gain with a -25 dBm tone, low mode | 23.7 dB | at least 18 dB | modestep, schematic |
-| Settling after a change to low and to high mode | 35 ns, 13 ns | at most 200 ns | modestep, schematic |
-| S21 at 1.95 GHz, high and low mode | 26.3 dB, 24.1 dB | at least 18 dB | sp_high, sp_low, schematic |
-| Worst S11 from 1.9 to 2.0 GHz, high and low | -15.4 dB, -15.7 dB | at most -10 dB | sp_high, sp_low, schematic |
-| Least Rollett K, 0.1 to 10 GHz, high and low | 144, 122 | above 1 | sp_high, sp_low, schematic |
-| Self-test of a good part | pass = 1 | pass = 1 | selftest, schematic |
-| Least window margin over steps 1 to 4 | 57 mV | | selftest, schematic |
-| Self-test with iref open | pass = 0 | pass = 0 | selftest_iref_open, schematic |
-| Self-test with clk stopped | done = 0 | done = 0 | selftest_no_clock, schematic |
-| DC power without RF, high and low mode | 122.8 mW, 49.8 mW | at most 150 and 60 mW | power, schematic |
-| Stage currents, high and low mode | 9.09 and 50.5 mA, 3.64 and 20.3 mA | | power, schematic |
-| Mode ratio of stage 1 and stage 2 | 2.493, 2.492 | 2.4 to 2.6 | power, schematic |
-| Start-up of both stage currents to 2% | 224 ns | at most 1000 ns | power, schematic |
-| Least phase margin of the bias loops | 56.5 deg | at least 45 deg | loops, schematic |
+| Row | Figure | Corner | Limit | Bench |
+|---|---|---|---|---|
+| gain_high_typ, gain_low_typ | 26.2 dB, 23.9 dB | tt | at least 18 dB | modestep |
+| gain_high, gain_low | 23.1 dB, 19.3 dB | slow_hot | at least 18 dB | modestep |
+| settle_to_high, settle_to_low | 34 ns, 37 ns | slow_cold, slow_hot | at most 200 ns | modestep |
+| s21_high, s21_low | 23.2 dB, 19.6 dB (26.3 dB, 24.1 dB at tt) | slow_hot | at least 18 dB | sp_high, sp_low |
+| s11_high, s11_low | -11.3 dB, -11.4 dB | fast_cold | at most -10 dB | sp_high, sp_low |
+| k_high, k_low | 123, 72 | fast_cold | above 1 | sp_high, sp_low |
+| delta_high, delta_low | 0.887, 0.888 | fast_cold, slow_hot | below 1 | sp_high, sp_low |
+| op1db_high, op1db_low | 11.2 dBm, 5.6 dBm | slow_hot | at least 10 and 2 dBm | p1db_high, p1db_low |
+| vce_high, vce_low | 1.30 V, 1.30 V | fast_cold | at most 1.5 V | p1db_high, p1db_low |
+| vds_high, vds_low | 1.57 V, 1.15 V | fast_cold | at most 3.6 V | p1db_high, p1db_low |
+| pdc_high, pdc_low | 122.8 mW, 49.8 mW | tt | at most 150 and 60 mW | power |
+| startup | 266 ns | slow_cold | at most 1000 ns | power |
+| bias_loops | 56.5 deg | tt | at least 45 deg | loops |
+| selftest_typ, selftest | pass = 1 | every corner | pass = 1 | selftest |
+| selftest_mismatch | pass = 1 | ten samples at tt | pass = 1 | selftest |
+| selftest_iref_open | pass = 0 | every corner | pass = 0 | selftest_iref_open |
+| selftest_no_clock | done = 0 | every corner | done = 0 | selftest_no_clock |
+| mode_ratio_stage1, mode_ratio_stage2 | 2.491, 2.489 | slow_cold | 2.4 to 2.6 | power |
+| detector_error (stretch) | 0.26 dB | slow_cold | at most 2.5 dB | detector |
 
-The rows that are not met, or not yet built, are listed in signoff/pending, which CI prints before it runs.
+The benches print more than their rows. Over the four corners the power bench reads stage 2 at 49.8 to 50.8 mA in
+high mode and 20.0 to 20.4 mA in low mode, and the DAC's legs keep at least 101 mV of Vsd above saturation (slow
+cold). The self-test's least window margin is 52 mV (fast cold). Both planted circuit faults, the level shifter's
+outputs swapped at the DAC and mode_eff stuck high, fail selftest_typ as they must.
+
+The rows of the model, the logic's bench and its flow are not built yet. They, and every other part of the
+specification not built yet, are listed in signoff/pending, which CI prints before it runs.
 
 ## Sign-off
 
@@ -92,18 +103,21 @@ benches/blocks/dac.sp tt`, after `make netlists`.
 
 ## CPU time of the benches
 
-One run at tt, one thread, on this machine:
+Wall time of one run at each corner in the whole signoff run above, one ngspice thread a run, with eight runs
+sharing the machine's eight cores. The whole run took 27 minutes and 173 CPU minutes. The compression benches ran
+there with the sequencer co-simulated, which cost 19 to 26 minutes a run; they now hold the mode level at the
+buffers' inputs, and the time below is one run alone.
 
-| Bench | CPU time | What it simulates |
+| Bench | Time of one run | What it simulates |
 |---|---|---|
-| modestep | RUNTIME_MODESTEP | whole IP with its logic, 1.2 us of a 1.95 GHz tone at 40 points a cycle |
-| selftest | 34 s | whole IP with its logic, 4.4 us without RF |
-| selftest_iref_open, selftest_no_clock | 34 s each | as selftest |
-| power | 12 s | analog core, 1.3 us without RF, then two operating points |
-| sp_high, sp_low | SP_TIME each | analog core, three S-parameter sweeps |
-| loops | 7 s | analog core, four loops by Tian's method |
-| p1db_high, p1db_low | P1DB_TIME each | whole IP with its logic, 25 tone levels |
-| detector | DET_TIME | analog core, 18 tone levels |
+| modestep | 13 to 15 min | whole IP with its logic, 1.2 us of a 1.95 GHz tone at 40 points a cycle |
+| p1db_high, p1db_low | 12 min (fast_cold, alone) | analog core with the static mode level, 1.6 us of 21 tone levels |
+| detector | 7 to 8 min | analog core with the static mode level, 1.5 us of 19 tone levels |
+| selftest | 28 to 33 s | whole IP with its logic, 4.4 us without RF |
+| selftest_iref_open, selftest_no_clock | 16 to 26 s | as selftest |
+| power | 10 to 11 s | analog core, 1.3 us without RF, then two operating points |
+| loops | 8 to 12 s | analog core, four loops by Tian's method |
+| sp_high, sp_low | 2 to 3 s | analog core, two S-parameter sweeps |
 
 ## Files
 
