@@ -64,3 +64,16 @@ Sequencer
   also gates every output directly, so the outputs idle correctly without a clock.
 * **Synthesis merged the mode_sense flops into the mode_eff flops,** even with keep attributes, which would undo
   the separate sense-mode output. The mode_sense flops hold inverted values.
+
+Benches
+-------
+
+* **A comparison in a control-language let wrote a file.** ngspice reads > as an output redirection, so
+  ``let done_bit = done_end > 0.5*vddl_end`` printed done as 1.2 V and no pass figure. Comparisons in the decks
+  use gt and lt.
+* **The sequencer's co-simulation doubles the time of an RF transient.** 160 ns of the whole IP took 73 s with
+  the d_cosim model and its bridges, against 41 s for the analog core alone, even with clk held still. Benches
+  whose logic is static for the whole run (sp_high, sp_low, p1db_high, p1db_low, power, detector) hold the mode
+  level at the buffers' inputs. modestep and the self-test benches keep the logic.
+* **Relative tolerance.** modestep at reltol 1e-3 ran in 5.5 minutes against 12 minutes at 1e-4, but its
+  low-mode gain moved by 0.14 dB. The benches keep 1e-4.

@@ -48,7 +48,7 @@ Each logic output of ld_seq drives an sg13g2_buf_2 at transistor level before it
 
 Every figure below comes from the schematic, simulated in ngspice on the kit's models with estimated wire loads.
 None comes from an extracted layout or from the model, which do not exist yet. Each was printed by the bench named
-beside it in one whole `signoff run signoff/ledge_drive.toml`, over the corners of the lock (tt, slow_hot,
+beside it in one whole `signoff run signoff/ledge_drive.toml` (the one that `make test` runs), over the corners of the lock (tt, slow_hot,
 slow_cold, fast_cold) and ten mismatch samples of the self-test at tt. Where a row holds at several corners, the
 worst figure is given with its corner. `make test` leaves the full table in build/signoff/ledge_drive/spec/table.md.
 
@@ -61,7 +61,7 @@ worst figure is given with its corner. `make test` leaves the full table in buil
 | s11_high, s11_low | -11.3 dB, -11.4 dB | fast_cold | at most -10 dB | sp_high, sp_low |
 | k_high, k_low | 123, 72 | fast_cold | above 1 | sp_high, sp_low |
 | delta_high, delta_low | 0.887, 0.888 | fast_cold, slow_hot | below 1 | sp_high, sp_low |
-| op1db_high, op1db_low | 11.2 dBm, 5.6 dBm | slow_hot | at least 10 and 2 dBm | p1db_high, p1db_low |
+| op1db_high, op1db_low | 11.2 dBm, 5.4 dBm | slow_hot | at least 10 and 2 dBm | p1db_high, p1db_low |
 | vce_high, vce_low | 1.30 V, 1.30 V | fast_cold | at most 1.5 V | p1db_high, p1db_low |
 | vds_high, vds_low | 1.57 V, 1.15 V | fast_cold | at most 3.6 V | p1db_high, p1db_low |
 | pdc_high, pdc_low | 122.8 mW, 49.8 mW | tt | at most 150 and 60 mW | power |
@@ -103,21 +103,19 @@ benches/blocks/dac.sp tt`, after `make netlists`.
 
 ## CPU time of the benches
 
-Wall time of one run at each corner in the whole signoff run above, one ngspice thread a run, with eight runs
-sharing the machine's eight cores. The whole run took 27 minutes and 173 CPU minutes. The compression benches ran
-there with the sequencer co-simulated, which cost 19 to 26 minutes a run; they now hold the mode level at the
-buffers' inputs, and the time below is one run alone.
+Wall time of one run at each corner in a whole `make test` on a clean clone, one ngspice thread a run, with up to
+eight runs sharing the machine's eight cores. That run took 24 minutes and 151 CPU minutes in all.
 
 | Bench | Time of one run | What it simulates |
 |---|---|---|
-| modestep | 13 to 15 min | whole IP with its logic, 1.2 us of a 1.95 GHz tone at 40 points a cycle |
-| p1db_high, p1db_low | 12 min (fast_cold, alone) | analog core with the static mode level, 1.6 us of 21 tone levels |
-| detector | 7 to 8 min | analog core with the static mode level, 1.5 us of 19 tone levels |
-| selftest | 28 to 33 s | whole IP with its logic, 4.4 us without RF |
-| selftest_iref_open, selftest_no_clock | 16 to 26 s | as selftest |
-| power | 10 to 11 s | analog core, 1.3 us without RF, then two operating points |
-| loops | 8 to 12 s | analog core, four loops by Tian's method |
-| sp_high, sp_low | 2 to 3 s | analog core, two S-parameter sweeps |
+| modestep | 13.5 to 15 min | whole IP with its logic, 1.2 us of a 1.95 GHz tone at 40 points a cycle |
+| p1db_high, p1db_low | 9 to 14 min | analog core with the static mode level, 1.6 us of 21 tone levels |
+| detector | 8.5 to 9.5 min | analog core with the static mode level, 1.5 us of 19 tone levels |
+| selftest | 33 to 41 s | whole IP with its logic, 4.4 us without RF |
+| selftest_iref_open, selftest_no_clock | 17 to 29 s | as selftest |
+| power | 12 to 15 s | analog core, 1.3 us without RF, then two operating points |
+| loops | 7 to 15 s | analog core, four loops by Tian's method |
+| sp_high, sp_low | 1 to 3 s | analog core, two S-parameter sweeps |
 
 ## Files
 
