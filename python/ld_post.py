@@ -41,6 +41,14 @@ def sp(folder):
 
 
 # MODE STEP
+def one_edge(changes, direction, after, what):
+    """The single edge of a logic waveform in one direction after a time; any other count is an error."""
+    found = [time for time, sense in changes if sense == direction and time > after]
+    if len(found) != 1:
+        raise MeasureError(f"expected the mode to {what} once, found {len(found)}")
+    return found[0]
+
+
 def gain_db(t, source, out, t_end):
     start = t_end - SETTLED_CYCLES / F0
     return 20 * np.log10(2 * abs(phasor(t, out, F0, start, SETTLED_CYCLES)) / abs(phasor(t, source, F0, start, SETTLED_CYCLES)))
@@ -50,14 +58,8 @@ def modestep(folder):
     table = read_table(folder / "modestep.dat")
     t, source, out, mode = (column(table, n) for n in ("time", "src", "out", "mode"))
     changes = edges(t, mode, 0.5 * np.max(mode))
-    falls = [time for time, direction in changes if direction < 0]
-    if len(falls) != 1:
-        raise MeasureError(f"expected the mode to fall once, found {len(falls)} falls")
-    to_low = falls[0]
-    rises = [time for time, direction in changes if direction > 0 and time > to_low]
-    if len(rises) != 1:
-        raise MeasureError(f"expected the mode to rise once after it fell, found {len(rises)} rises")
-    to_high = rises[0]
+    to_low = one_edge(changes, -1, t[0], "fall")
+    to_high = one_edge(changes, 1, to_low, "rise after it fell")
     show("gain_high_db", gain_db(t, source, out, to_low))
     show("gain_low_db", gain_db(t, source, out, to_high))
     show("gain_high_again_db", gain_db(t, source, out, t[-1]))
@@ -68,26 +70,32 @@ def modestep(folder):
 
 
 # COMPRESSION
+def tone_steps(t, source, least):
+    """The (start, end) times of each level of a stepped tone, each at least this long."""
+    ends, amplitudes = cycle_amplitudes(t, source, F0, t[0], t[-1])
+    steps = segments(ends, amplitudes, F0)
+    for start, stop in steps:
+        if stop - start < least:
+            raise MeasureError(f"the step from {start:.4g} s is too short to settle")
+    return steps
+
+
 def compression(folder):
     table = read_table(folder / "p1db.dat")
     t, source, out = (column(table, n) for n in ("time", "src", "out"))
-    table = read_table(folder / "stress.dat")
-    if len(column(table, "time")) != len(t) or np.any(column(table, "time") != t):
+    stress_table = read_table(folder / "stress.dat")
+    if len(column(stress_table, "time")) != len(t) or np.any(column(stress_table, "time") != t):
         raise MeasureError("the stress waveforms are not on the tone's time axis")
-    ends, amplitudes = cycle_amplitudes(t, source, F0, t[0], t[-1])
-    steps = segments(ends, amplitudes, F0)
     pin, pout, stress = [], [], []
-    stressed = [name for name in table if name.startswith(("vce_", "vds_"))]
+    stressed = [name for name in stress_table if name.startswith(("vce_", "vds_"))]
     if not any(name.startswith("vce_") for name in stressed) or not any(name.startswith("vds_") for name in stressed):
         raise MeasureError("the bench saved no vce_ or no vds_ waveform")
-    for start, stop in steps:
-        if stop - start < 2 * SETTLED_CYCLES / F0:
-            raise MeasureError(f"the step from {start:.4g} s is too short to settle")
+    for start, stop in tone_steps(t, source, 2 * SETTLED_CYCLES / F0):
         window = stop - SETTLED_CYCLES / F0
         pin.append(available_dbm(abs(phasor(t, source, F0, window, SETTLED_CYCLES))))
         pout.append(dbm(abs(phasor(t, out, F0, window, SETTLED_CYCLES))))
         inside = (t >= start) & (t <= stop)
-        stress.append({name: np.max(table[name][inside]) for name in stressed})
+        stress.append({name: np.max(stress_table[name][inside]) for name in stressed})
     pin_1db, pout_1db = p1db(pin, pout)
     show("gain_ss_db", pout[0] - pin[0])
     show("ip1db_dbm", pin_1db)
@@ -102,10 +110,7 @@ def compression(folder):
 def power(folder):
     table = read_table(folder / "power.dat")
     t, mode = column(table, "time"), column(table, "mode")
-    falls = [time for time, direction in edges(t, mode, 0.5 * np.max(mode)) if direction < 0]
-    if len(falls) != 1:
-        raise MeasureError(f"expected the mode to fall once after start-up, found {len(falls)} falls")
-    to_low = falls[0]
+    to_low = one_edge(edges(t, mode, 0.5 * np.max(mode)), -1, t[0], "fall after start-up")
     final_from = to_low - 50e-9
     times = [settle_level(t[t < to_low], column(table, name)[t < to_low], 0.0, final_from, 0.02)
              for name in ("i_stage1", "i_stage2")]
@@ -164,11 +169,8 @@ DETECTOR_RANGE_DBM = (0.0, 10.0)
 def detector_steps(folder):
     table = read_table(folder / "detector.dat")
     t, source, out, atest = (column(table, n) for n in ("time", "src", "out", "atest"))
-    ends, amplitudes = cycle_amplitudes(t, source, F0, t[0], t[-1])
     steps = []
-    for start, stop in segments(ends, amplitudes, F0):
-        if stop - start < max(2 * SETTLED_CYCLES / F0, 2 * DETECTOR_WINDOW):
-            raise MeasureError(f"the step from {start:.4g} s is too short to settle")
+    for start, stop in tone_steps(t, source, max(2 * SETTLED_CYCLES / F0, 2 * DETECTOR_WINDOW)):
         pout = dbm(abs(phasor(t, out, F0, stop - SETTLED_CYCLES / F0, SETTLED_CYCLES)))
         inside = (t >= stop - DETECTOR_WINDOW) & (t <= stop)
         vdet = np.trapezoid(atest[inside], t[inside]) / (t[inside][-1] - t[inside][0])
