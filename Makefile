@@ -1,16 +1,21 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
 CONFIG := signoff/ledge_drive.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT
 
 CELLS := $(basename $(notdir $(wildcard xschem/ld_*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/cosim/ld_seq_cosim.so
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/ld_*.tcl))
 
-.PHONY: all netlists cosim deps main test pytest detector-curve clean
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-all: netlists cosim
+.PHONY: all netlists cosim layout layout-plots deps main test pytest detector-curve crossings clean
+
+all: netlists cosim layout
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -21,6 +26,22 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/netlist $*.sch
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line" >&2; rm -f $@; exit 1; }
+
+# LAYOUT
+# Each script is run from the project's root and writes build/layout/CELL.gds, with its device cells beside it.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/pcells.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
+	@test -s $@ || { echo "layout/$*.tcl wrote no $@" >&2; exit 1; }
+
+# The pictures in doc/ are generated files; this target remakes them.
+layout-plots: $(LAYOUTS)
+	for gds in $(LAYOUTS); do \
+	  cell=$$(basename $$gds .gds); \
+	  klayout -zz -r layout/plot.py -rd gds=$$gds -rd png=doc/$${cell}_layout.png || exit 1; \
+	done
 
 # SEQUENCER MODEL
 cosim: $(COSIM)
@@ -48,9 +69,14 @@ detector-curve: deps all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Each configuration in signoff/ is run whole, the drawn blocks first.
 test: deps all
-	signoff run $(CONFIG)
+	for config in $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG); do signoff run $$config || exit 1; done
 	$(PYTHON) -m pytest -q tests
+
+# Block benches at the crossings of the ranges, outside CI.
+crossings: deps netlists
+	scripts/crossings
 
 clean:
 	rm -rf build

@@ -22,6 +22,7 @@ xdut rfin rfout vcc vddl 0 iref atest mode_d mode_d ref_d sel_d sel_d en_d low_o
 .tran 0.2n 1300n 0 1n
 .save v(vcc) v(vddl) v(mode_d) i(vvcc) i(vvddl) v(xdut.iref1) v(xdut.iref2)
 .save l.xdut.xmatch_inter.xl1.l1#branch l.xdut.xmatch_out.xl1.l1#branch
+.save @n.xdut.xdac.xmp1a.nsg13_hv_pmos[vdss] @n.xdut.xdac.xmp1b.nsg13_hv_pmos[vdss] @n.xdut.xdac.xmp1c.nsg13_hv_pmos[vdss] @n.xdut.xdac.xmp1d.nsg13_hv_pmos[vdss] @n.xdut.xdac.xmp1e.nsg13_hv_pmos[vdss] @n.xdut.xdac.xmp2a.nsg13_hv_pmos[vdss] @n.xdut.xdac.xmp2b.nsg13_hv_pmos[vdss] @n.xdut.xdac.xmp2c.nsg13_hv_pmos[vdss] @n.xdut.xdac.xmp2d.nsg13_hv_pmos[vdss] @n.xdut.xdac.xmp2e.nsg13_hv_pmos[vdss]
 .control
 run
 
@@ -81,39 +82,57 @@ set wr_vecnames
 wrdata power.dat mode i_stage1 i_stage2
 
 * DAC LEG MARGIN
-* Vsd less the PSP saturation voltage (vdss) of every conducting leg, from an operating point in each mode
-* with the supplies held at their final values.
-alter @vvcc[pwl] = [ 0 $&vcc_high 1 $&vcc_high ]
-alter @vvddl[pwl] = [ 0 $&vddl_high 1 $&vddl_high ]
-alter @iiref[pwl] = [ 0 50u 1 50u ]
-alter @vmode[pwl] = [ 0 $&vddl_high 1 $&vddl_high ]
-op
+* Vsd less the PSP saturation voltage (vdss) of every conducting leg, averaged over each mode's window of the
+* transient. An operating point with the supplies held failed in some mismatch samples, so none is run.
 let vsd1 = v(vcc) - v(xdut.iref1)
 let vsd2 = v(vcc) - v(xdut.iref2)
-let margin = vector(10)
-let margin[0] = vsd1 - @n.xdut.xdac.xmp1a.nsg13_hv_pmos[vdss]
-let margin[1] = vsd1 - @n.xdut.xdac.xmp1b.nsg13_hv_pmos[vdss]
-let margin[2] = vsd1 - @n.xdut.xdac.xmp1c.nsg13_hv_pmos[vdss]
-let margin[3] = vsd1 - @n.xdut.xdac.xmp1d.nsg13_hv_pmos[vdss]
-let margin[4] = vsd1 - @n.xdut.xdac.xmp1e.nsg13_hv_pmos[vdss]
-let margin[5] = vsd2 - @n.xdut.xdac.xmp2a.nsg13_hv_pmos[vdss]
-let margin[6] = vsd2 - @n.xdut.xdac.xmp2b.nsg13_hv_pmos[vdss]
-let margin[7] = vsd2 - @n.xdut.xdac.xmp2c.nsg13_hv_pmos[vdss]
-let margin[8] = vsd2 - @n.xdut.xdac.xmp2d.nsg13_hv_pmos[vdss]
-let margin[9] = vsd2 - @n.xdut.xdac.xmp2e.nsg13_hv_pmos[vdss]
-let least = 1e3*vecmin(margin)
-set least_high = $&least
-alter @vmode[pwl] = [ 0 0 1 0 ]
-op
-let vsd1 = v(vcc) - v(xdut.iref1)
-let vsd2 = v(vcc) - v(xdut.iref2)
-let margin = vector(4)
-let margin[0] = vsd1 - @n.xdut.xdac.xmp1a.nsg13_hv_pmos[vdss]
-let margin[1] = vsd1 - @n.xdut.xdac.xmp1b.nsg13_hv_pmos[vdss]
-let margin[2] = vsd2 - @n.xdut.xdac.xmp2a.nsg13_hv_pmos[vdss]
-let margin[3] = vsd2 - @n.xdut.xdac.xmp2b.nsg13_hv_pmos[vdss]
-let least = 1e3*vecmin(margin)
-echo "dac_margin_high_mv = $least_high"
-echo "dac_margin_low_mv = $&least"
+let margin_high = vector(10)
+let margin_low = vector(4)
+let excess = vsd1 - @n.xdut.xdac.xmp1a.nsg13_hv_pmos[vdss]
+meas tran excess_avg avg excess from=600n to=700n
+let margin_high[0] = excess_avg
+let excess = vsd1 - @n.xdut.xdac.xmp1b.nsg13_hv_pmos[vdss]
+meas tran excess_avg avg excess from=600n to=700n
+let margin_high[1] = excess_avg
+let excess = vsd1 - @n.xdut.xdac.xmp1c.nsg13_hv_pmos[vdss]
+meas tran excess_avg avg excess from=600n to=700n
+let margin_high[2] = excess_avg
+let excess = vsd1 - @n.xdut.xdac.xmp1d.nsg13_hv_pmos[vdss]
+meas tran excess_avg avg excess from=600n to=700n
+let margin_high[3] = excess_avg
+let excess = vsd1 - @n.xdut.xdac.xmp1e.nsg13_hv_pmos[vdss]
+meas tran excess_avg avg excess from=600n to=700n
+let margin_high[4] = excess_avg
+let excess = vsd2 - @n.xdut.xdac.xmp2a.nsg13_hv_pmos[vdss]
+meas tran excess_avg avg excess from=600n to=700n
+let margin_high[5] = excess_avg
+let excess = vsd2 - @n.xdut.xdac.xmp2b.nsg13_hv_pmos[vdss]
+meas tran excess_avg avg excess from=600n to=700n
+let margin_high[6] = excess_avg
+let excess = vsd2 - @n.xdut.xdac.xmp2c.nsg13_hv_pmos[vdss]
+meas tran excess_avg avg excess from=600n to=700n
+let margin_high[7] = excess_avg
+let excess = vsd2 - @n.xdut.xdac.xmp2d.nsg13_hv_pmos[vdss]
+meas tran excess_avg avg excess from=600n to=700n
+let margin_high[8] = excess_avg
+let excess = vsd2 - @n.xdut.xdac.xmp2e.nsg13_hv_pmos[vdss]
+meas tran excess_avg avg excess from=600n to=700n
+let margin_high[9] = excess_avg
+let excess = vsd1 - @n.xdut.xdac.xmp1a.nsg13_hv_pmos[vdss]
+meas tran excess_avg avg excess from=1200n to=1300n
+let margin_low[0] = excess_avg
+let excess = vsd1 - @n.xdut.xdac.xmp1b.nsg13_hv_pmos[vdss]
+meas tran excess_avg avg excess from=1200n to=1300n
+let margin_low[1] = excess_avg
+let excess = vsd2 - @n.xdut.xdac.xmp2a.nsg13_hv_pmos[vdss]
+meas tran excess_avg avg excess from=1200n to=1300n
+let margin_low[2] = excess_avg
+let excess = vsd2 - @n.xdut.xdac.xmp2b.nsg13_hv_pmos[vdss]
+meas tran excess_avg avg excess from=1200n to=1300n
+let margin_low[3] = excess_avg
+let least_high = 1e3*vecmin(margin_high)
+let least_low = 1e3*vecmin(margin_low)
+echo "dac_margin_high_mv = $&least_high"
+echo "dac_margin_low_mv = $&least_low"
 .endc
 .end

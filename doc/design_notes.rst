@@ -30,6 +30,50 @@ RF chain
   the reference's does not, so Early effect leaves 0.15%. A reference that tracks the cascode is outside the
   architecture, and the ratio rows allow 2.4 to 2.6.
 
+* **Low-mode gain fell with temperature (T2).** With gm x Re near 1.2 in low mode the gain follows gm, and stage
+  1's rsil degeneration added its +3100 ppm/K. Each stage-1 degeneration resistor is now an rsil and an rppd in
+  series, half and half, which keeps the rsil that the specification names and halves the drift. The low-mode
+  segment of the inter-stage shunt is a 420 ohm rsil in place of a 330 ohm rppd, so the load rises as gm falls.
+  The figures below are S21 at 1.95 GHz from sp_low and sp_high on the schematic (``signoff sim ... --at
+  temp=-20,27,85``).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Case
+       - Low mode before
+       - Low mode after
+       - High mode before
+       - High mode after
+     * - slow hot
+       - 19.63 dB
+       - 21.00 dB
+       - 23.22 dB
+       - 24.18 dB
+     * - typical, -20 C
+       - 26.04 dB
+       - 26.17 dB
+       - 27.72 dB
+       - 27.50 dB
+     * - typical, 27 C
+       - 24.14 dB
+       - 24.95 dB
+       - 26.30 dB
+       - 26.57 dB
+     * - typical, 85 C
+       - 21.98 dB
+       - 23.41 dB
+       - 24.72 dB
+       - 25.47 dB
+     * - fast cold
+       - 27.61 dB
+       - 27.42 dB
+       - 28.86 dB
+       - 28.41 dB
+
+  We tried all-rppd degeneration first (20.70 dB at slow hot) and dropped it, since stage 1 would have lost its
+  rsil. The rsil segment alone, with stage 1 unchanged, gave 19.83 dB at 330 ohm.
+
 Sense, window and detector
 --------------------------
 
@@ -37,6 +81,40 @@ Sense, window and detector
   ladder at 20 uA) the bottom sat at 0.497 of vddl at slow cold, where rppd is 8.7% high, against the 0.5 bound of
   step 0. We cut the ladder to 65 units (19.5 kohm), which puts the bottom at 0.675 of vddl at typical, 0.61 at
   slow cold and 0.73 at fast cold. The DAC's ith sink therefore works at 0.66 to 0.97 V.
+* **The self-test's window margin was thin over mismatch (T4).** The kit draws an npn13G2's emitter area with
+  10% spread per instance whatever its Nx, so one replica against one reference diode gave the low-mode drop a
+  spread near 20 mV. The reference of each stage is now four (stage 1) or five (stage 2) separate Nx=1 devices and
+  the replica five, each with ten units of ballast, at the array's density. Stage 1's iref1 rose from 100 to
+  400 uA in high mode to feed its four reference units, so its DAC legs are four times as wide and the charge
+  compensation capacitor grew from 5 to 7.5 pF. The table gives each step's drop over 30 fixed-seed samples at
+  typical (``signoff sim signoff/ledge_drive.toml selftest --corner tt --samples 30``, schematic). The after
+  column was run with the reference and replica split but before T2's split of stage 1's degeneration.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - Before, mean and sigma
+       - After, mean and sigma
+     * - step 1 drop (stage 1, high)
+       - 306.7 mV, 11.9 mV
+       - 303.2 mV, 5.7 mV
+     * - step 2 drop (stage 2, high)
+       - 306.8 mV, 9.8 mV
+       - 304.2 mV, 6.2 mV
+     * - step 3 drop (stage 1, low)
+       - 308.7 mV, 20.3 mV
+       - 303.9 mV, 8.8 mV
+     * - step 4 drop (stage 2, low)
+       - 310.0 mV, 18.1 mV
+       - 304.5 mV, 9.3 mV
+     * - least window margin
+       - 37.8 mV, 11.8 mV (least 9.2 mV)
+       - 49.9 mV, 5.7 mV (least 38.1 mV)
+
+  The window's edges lie 60 mV either side of 300 mV, so the worst step now keeps about 6 sigma to an edge at
+  typical, where it kept about 2.5.
+
 * **The high-mode short in ld_sense was too resistive.** A 20 um sg13_lv PMOS of about 200 ohm pulled the replica
   collector 82 mV under its low-mode level. At 60 um with 12 fingers the difference is 29 mV.
 * **Detector ripple.** A 0.94 pF hold capacitor gave 47 mV of ripple at 10 dBm, since the load resistor discharges
@@ -45,6 +123,36 @@ Sense, window and detector
 
 Bias DAC and level shifter
 --------------------------
+
+* **vcc without vddl left the DAC in contention (T1).** With vddl absent neither of the level shifter's input
+  devices conducts, both latch nodes floated high and both outputs went low, so the DAC's pass switch and leg
+  pull-up fought and both stages sat at zero current, where the cascodes hold little Vce off the HBTs. A weak
+  always-on PMOS (0.5 um by 20 um) and an NMOS gated by vddl now make a node that sits at vcc without vddl and
+  pulls the latch's b node low through a 1 um NMOS, so the part rests in low mode. The powerup bench at fast cold
+  (vcc first, then vddl first) read these figures on the schematic.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - Before
+       - After
+     * - stage 1 and stage 2 current, vcc alone
+       - 0.002 mA, 0.001 mA
+       - 3.65 mA, 20.2 mA
+     * - peak Vce from time zero, stage-2 array
+       - 1.70 V
+       - 1.43 V
+     * - peak Vce from time zero, stage-2 follower
+       - 1.82 V
+       - 1.24 V
+     * - peak Vce from time zero, any npn13G2
+       - 1.82 V
+       - 1.46 V (stage-1 follower)
+     * - self-test after both supply orders
+       - pass
+       - pass
+
 
 * **pbias recovered slowly after a change to high mode.** The three switched legs dump about 8 pC of gate charge
   into pbias, and the diode's fixed current limits the recovery: 63% took 105 ns at 100 uA and 36 ns at 300 uA.

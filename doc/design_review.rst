@@ -169,3 +169,102 @@ swapping mode_eff and mode_sense is harmless because they carry the same value i
 short or transmission gate in ld_sense is caught, both mode outputs change on one edge, and 16 clocks at 30 MHz
 exceed the 200 ns settling. Settling holds only while each stage-2 base line carries 40 pF or less, since the
 follower turns off on a change to low mode and only the base current discharges the line.
+
+Review of the first landing
+---------------------------
+
+Four cases came from a review of the first whole circuit on its schematic. Each was run on the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - With vcc up and vddl still at 0 (vcc over 0 to 100 ns, vddl over 300 to 400 ns, fast cold) both latch nodes
+       of ld_level_shift float high and both outputs are low. The DAC's pass switch and leg pull-up then conduct
+       together, pbias rises to about 1.75 V, and both stages carry no current until vddl arrives. The powerup
+       bench on that circuit read 1.70 V of Vce on the stage-2 array and 1.82 V on the stage-2 follower.
+     - Minor
+     - Low mode without vddl, by design. A weak always-on sg13_hv PMOS and an NMOS gated by vddl make a node that
+       sits at vcc while vddl is absent, and it turns on a pull-down on the latch's b node. The latch then settles
+       with mode_hv low and mode_hv_b high, and both stages carry their low-mode bias.
+     - Project bench powerup (vcc before vddl, then vddl before vcc) and its rows powerup_low_mode,
+       powerup_vce and powerup_selftest at every corner.
+   * - T2
+     - Low-mode S21 at slow hot is 19.6 dB against 23.2 dB in high mode, and falls 4.1 dB from -20 to 85 C at
+       typical. In low mode gm x Re is near 1.2, so the gain follows gm, and stage 1's rsil degeneration adds its
+       +3100 ppm/K. Extraction will eat most of the 1.6 dB left.
+     - Serious
+     - Each of stage 1's degeneration resistors (array, reference and replica) is half rsil and half rppd in
+       series, so it rises half as fast with temperature (T-R1 below). The low-mode segment of the inter-stage
+       shunt is a 420 ohm rsil, whose rise with temperature offsets the fall of gm.
+     - Rows s21_low, gain_low and gain_low_typ at every corner they name. Before and after figures are in the
+       design notes.
+   * - T3
+     - The stress figures of modestep and the compression benches start at 400 ns, after start-up, so no bench
+       looks at power-up.
+     - Minor
+     - The powerup bench prints the peak Vce of every npn13G2 kind from time zero, over both supply orders.
+     - Project row powerup_vce at every corner.
+   * - T4
+     - Over 30 fixed-seed samples at typical the least window margin was 9 mV (mean 38 mV, standard deviation
+       12 mV). The low-mode drop has a standard deviation near 20 mV in stage 1 and 18 mV in stage 2 against a
+       window of 60 mV either side of 300 mV, so good parts fail near one in a thousand.
+     - Serious
+     - The kit draws an npn13G2's emitter area with 10% spread per instance whatever its Nx, so only separate
+       instances average. The reference is now four (stage 1) or five (stage 2) Nx=1 devices, and the replica five,
+       each with its own ballast of ten array units, at the array's density. Stage 1's iref1 rises to 400 uA in
+       high mode to feed them.
+     - Row selftest_mismatch (ten samples), and the 30-sample run recorded in the design notes.
+
+Review of the changes T1, T2 and T4
+-----------------------------------
+
+The fixes of T1, T2 and T4 change the plan's blocks, so they were reviewed the same way, from the specification
+and the plan alone, with short ngspice runs on the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T-R1
+     - T2 as first proposed moved all of stage 1's degeneration to rppd, which leaves stage 1 without the rsil
+       emitter degeneration that the specification names.
+     - Serious
+     - Each degeneration resistor of stage 1 is an rsil and an rppd in series, half and half, the same split in the
+       array, the reference and the replica. Low-mode S21 at slow hot is 21.0 dB on the schematic (19.6 dB before
+       T2), where all-rppd gave 20.7 dB.
+     - Rows s21_low and gain_low at every corner; the design notes give the figures.
+   * - T-R2
+     - The plan's R4 budget allows 25 mV of ballast drop in the mirror diodes, and a reference unit with ten units
+       of ballast drops about 80 mV at 0.1 mA, so the head rises and the DAC legs lose headroom at slow cold.
+     - Minor
+     - No change. Since S2-2 the reference is a unit of the stage with the array's drop, before T4 as after, so the
+       head did not move (1.676 V at slow cold, 1.688 V before). The legs keep 100.8 mV above their saturation
+       voltage in high mode at slow cold, and 98 to 104 mV over ten mismatch samples.
+     - The least leg margin that the power bench prints at every corner, and rows mode_ratio_stage1 and
+       mode_ratio_stage2 with their mismatch rows.
+   * - T-R3
+     - The plan says the stage arrays run near 0.8 mA per emitter. If stage 2 did, its Nx=1 reference and replica
+       at 0.1 mA per emitter would sit 47 to 55 mV of Vbe away from the array.
+     - Minor
+     - The plan's figure is not the design's. Stage 2 is 50 units of Nx=10 at 1 mA each, so 0.1 mA per emitter,
+       the density of its reference and replica, and stage 1 runs at the same density.
+     - Rows mode_ratio_stage2 and mode_ratio_stage2_mismatch.
+
+The reviewers found sound: the mismatch of the new reference and replica (replica current spread of 1.9 to 3.3%
+over 200 samples at -20 and 85 C), their densities, the base drops and the feedforward zero of stage 1's mirror,
+the compensation capacitor's scaling, the power added by the larger iref1 (0.6 mW in high mode), and the T1
+detector at every corner, with and without vddl (it lets go between 0.45 and 0.7 V of vddl, before a level-shifter
+input can flip the latch, and draws about 1 uA). They did not rerun stability after T2 or the mode-step settling
+after T4, which the sp and modestep rows cover.

@@ -3,19 +3,22 @@ import sys
 from pathlib import Path
 
 from ldmeas import MeasureError
-from ldmeas.loop import Break, Sweep, instance_paths, least_margin, logical_lines, measure_loops, subckt_ports
+from ldmeas.loop import (Break, Sweep, instance_nodes, instance_paths, least_margin, logical_lines, measure_loops,
+                         subckt_ports, subckt_span)
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "ledge_drive.spice"
 COIL = ROOT / "spice" / "ld_coil.spice"
+SCHEMATICS = ROOT / "build" / "netlist"
 CORE = "ld_core"
 
 # LOOPS
-# Each stage's mirror loop is cut between its head and the follower's base. Instances are named as netlisted (xschem
-# adds the X), and a follower split into parallel copies must list every copy.
+# Each stage's mirror loop is cut between its head and the followers' bases. The followers are the npn13G2 devices
+# whose emitters drive the bias line vb, which finds them in a schematic and in an extracted netlist alike.
+FOLLOWERS = dict(instances=(), pin="b", model="npn13g2", on=(("e", "vb"),))
 BREAKS = {
-    "stage1": Break("ld_stage1", ("XQF",), "b"),
-    "stage2": Break("ld_stage2", ("XQF",), "b"),
+    "stage1": Break("ld_stage1", **FOLLOWERS),
+    "stage2": Break("ld_stage2", **FOLLOWERS),
 }
 SWEEP = Sweep(start_hz=10, stop_hz=200e9, points_per_decade=40)
 
@@ -50,23 +53,44 @@ def required_file(variable):
     return path
 
 
-def library_includes(netlist):
-    """The coil model and the kit's standard cells, each unless the netlist already defines what the core takes from it."""
+def core_cells(top):
+    """The subcircuits that ld_core instantiates."""
+    lines = logical_lines(top)
+    start, end = subckt_span(lines, CORE)
+    return sorted({instance_nodes(line.split())[1].lower() for line in lines[start + 1:end]
+                   if line.split() and line.split()[0][0].lower() == "x"})
+
+
+def library_includes(netlist, top):
+    """What ld_core takes from outside the netlist: the coil model, the kit's standard cells, and the schematic of every
+    block that the netlist does not define. A drawn block's own configuration gives only that block, extracted, so the
+    rest of the core comes from build/netlist as its environment."""
     stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    libraries = {"ld_coil": COIL, "sg13g2_buf_2": stdcells}
     defined, includes = subckt_ports(logical_lines(netlist)), []
-    for cell, library in (("ld_coil", COIL), ("sg13g2_buf_2", stdcells)):
+    # The matches take ld_coil, one level down.
+    for cell in [*core_cells(top), "ld_coil"]:
         if cell in defined:
             continue
+        library = libraries.get(cell, SCHEMATICS / f"{cell}.spice")
         if not library.is_file():
             raise MeasureError(f"{library}: no such file")
         includes.append(f".include {library}")
     return includes
 
 
-def core_paths(top):
+def chosen_breaks(names):
+    """The loops named on the command line, or every loop."""
+    unknown = [name for name in names if name not in BREAKS]
+    if unknown:
+        raise MeasureError(f"unknown loop {', '.join(unknown)}; the loops are {', '.join(BREAKS)}")
+    return {name: BREAKS[name] for name in names} if names else dict(BREAKS)
+
+
+def core_paths(top, breaks):
     """The instance path of each probed cell in the deck, found in ld_core."""
     paths = {}
-    for loop, where in BREAKS.items():
+    for loop, where in breaks.items():
         found = instance_paths(top, CORE, where.cell)
         if len(found) != 1:
             raise MeasureError(f"{CORE} holds {len(found)} instances of {where.cell}, where the bench expects one")
@@ -74,8 +98,9 @@ def core_paths(top):
     return paths
 
 
-def main():
+def main(names):
     try:
+        breaks = chosen_breaks(names)
         header = required_file("SIGNOFF_HEADER")
         netlist = required_file("SIGNOFF_NETLIST").read_text()
         folder = required_file("SIGNOFF_DIR")
@@ -83,8 +108,8 @@ def main():
             raise MeasureError(f"{TOP}: no such file")
         top = TOP.read_text()
         before = [f".include {header}"]
-        circuit = [*library_includes(netlist), f".include {TOP}", *CIRCUIT]
-        results, heads, notes = measure_loops(folder, netlist, BREAKS, core_paths(top), MODES, SWEEP, before, circuit,
+        circuit = [*library_includes(netlist, top), f".include {TOP}", *CIRCUIT]
+        results, heads, notes = measure_loops(folder, netlist, breaks, core_paths(top, breaks), MODES, SWEEP, before, circuit,
                                               title="* ledge-drive bias loops, Tian probes at each follower's base")
     except MeasureError as error:
         print(f"ld_loops: {error}", file=sys.stderr)
@@ -118,4 +143,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

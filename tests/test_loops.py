@@ -145,6 +145,37 @@ def test_probe_at_bad_break_fails(where):
         insert_probe(MIRROR, "stage1", where)
 
 
+EXTRACTED_MIRROR = """.subckt ld_stage1 in out iref1 rep1 vcc gnd
+XQD2 iref1 iref1 m gnd npn13g2 nx=10
+X120 vcc iref1 vb gnd npn13g2 nx=10
+X121 vcc iref1 vb gnd npn13g2 nx=10
+X7 iref1 m bref gnd npn13g2 nx=1
+.ends ld_stage1
+"""
+FOLLOWERS = Break("ld_stage1", (), "b", model="npn13g2", on=(("e", "vb"),))
+
+
+def test_probe_finds_numbered_followers_by_their_emitters():
+    text, probe = insert_probe(EXTRACTED_MIRROR, "stage1", FOLLOWERS)
+    lines = text.splitlines()
+    assert "X120 vcc probe_stage1_fwd vb gnd npn13g2 nx=10" in lines
+    assert "X121 vcc probe_stage1_fwd vb gnd npn13g2 nx=10" in lines
+    assert "X7 iref1 m bref gnd npn13g2 nx=1" in lines
+    assert probe.instances == ("X120", "X121")
+    assert probe.head == "iref1"
+
+
+@pytest.mark.parametrize("where", [
+    Break("ld_stage1", (), "b", model="npn13g2", on=(("e", "vbias"),)),
+    Break("ld_stage1", (), "b", model="rppd", on=(("e", "vb"),)),
+    Break("ld_stage1", (), "b", model="npn13g2", on=(("c", "iref1"),)),
+])
+def test_probe_by_connections_fails_where_nothing_or_too_much_matches(where):
+    # In order: no such net, no such model, two instances whose bases sit on different nodes
+    with pytest.raises(MeasureError):
+        insert_probe(EXTRACTED_MIRROR, "stage1", where)
+
+
 # WHOLE MEASUREMENT
 def test_two_pole_loop_through_ngspice(tmp_path):
     modes = {"nominal": [], "double": ["alter @g.xloop.xamp2.gout[gain]=-0.02"]}
@@ -191,9 +222,9 @@ def test_command_without_signoff_files_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert ld_loops.main() != 0
+    assert ld_loops.main([]) != 0
     monkeypatch.delenv("SIGNOFF_DIR")
-    assert ld_loops.main() != 0
+    assert ld_loops.main([]) != 0
 
 
 def test_command_without_stage_fails(tmp_path, monkeypatch):
@@ -202,4 +233,35 @@ def test_command_without_stage_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert ld_loops.main() != 0
+    assert ld_loops.main([]) != 0
+
+
+CORE_TOP = """.subckt ld_core a b vcc gnd
+xone a b vcc gnd ld_stage1
+xtwo b a vcc gnd ld_dac
+.ends ld_core
+"""
+
+
+def test_unknown_loop_fails():
+    assert ld_loops.main(["stage3"]) != 0
+
+
+def test_one_loop_is_chosen():
+    assert list(ld_loops.chosen_breaks(["stage2"])) == ["stage2"]
+    assert list(ld_loops.chosen_breaks([])) == ["stage1", "stage2"]
+
+
+def test_blocks_missing_from_the_netlist_come_from_their_schematics(tmp_path, monkeypatch):
+    monkeypatch.setattr(ld_loops, "SCHEMATICS", tmp_path)
+    (tmp_path / "ld_dac.spice").write_text(".subckt ld_dac a b vcc gnd\n.ends\n")
+    includes = ld_loops.library_includes(".subckt ld_stage1 a b vcc gnd\n.ends\n", CORE_TOP)
+    assert f".include {tmp_path / 'ld_dac.spice'}" in includes
+    assert not any("ld_stage1" in line for line in includes)
+    assert f".include {ld_loops.COIL}" in includes
+
+
+def test_missing_schematic_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(ld_loops, "SCHEMATICS", tmp_path)
+    with pytest.raises(MeasureError):
+        ld_loops.library_includes(".subckt ld_stage1 a b vcc gnd\n.ends\n", CORE_TOP)

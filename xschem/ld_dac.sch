@@ -52,14 +52,14 @@ C {lab_pin.sym} 20 290 0 1 {name=l120 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 260 0 1 {name=l121 sig_type=std_logic lab=vcc}
 T {200 uA diode, ten units: pbias tau
 near 15 ns} 90 235 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 260 0 0 {name=MP1A l=1.5u w=200u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 260 0 0 {name=MP1A l=1.5u w=800u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 230 0 1 {name=l122 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 400 260 0 0 {name=l123 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 440 290 0 1 {name=l124 sig_type=std_logic lab=iref1}
 C {lab_pin.sym} 440 260 0 1 {name=l125 sig_type=std_logic lab=vcc}
-T {20 uA leg: W/L 133 keeps it weakly
-inverted, 1% drop at Vsd 0.16 V} 510 235 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 260 0 0 {name=MP1B l=1.5u w=200u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {80 uA leg: four 20 uA units, W/L 133 keeps
+them weakly inverted, 1% drop at Vsd 0.16 V} 510 235 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 260 0 0 {name=MP1B l=1.5u w=800u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 230 0 1 {name=l126 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 820 260 0 0 {name=l127 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 860 290 0 1 {name=l128 sig_type=std_logic lab=iref1}
@@ -83,19 +83,19 @@ C {lab_pin.sym} 2100 230 0 1 {name=l138 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 2100 290 0 1 {name=l139 sig_type=std_logic lab=gnd}
 T {pbias wire across the legs} 2190 235 0 0 0.2 0.2 {}
 T {SWITCHED LEGS} 0 430 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=MP1C l=1.5u w=200u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=MP1C l=1.5u w=800u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l140 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} -20 520 0 0 {name=l141 sig_type=std_logic lab=psw}
 C {lab_pin.sym} 20 550 0 1 {name=l142 sig_type=std_logic lab=iref1}
 C {lab_pin.sym} 20 520 0 1 {name=l143 sig_type=std_logic lab=vcc}
 T {iref1 switched leg} 90 495 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 520 0 0 {name=MP1D l=1.5u w=200u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 520 0 0 {name=MP1D l=1.5u w=800u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 490 0 1 {name=l144 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 400 520 0 0 {name=l145 sig_type=std_logic lab=psw}
 C {lab_pin.sym} 440 550 0 1 {name=l146 sig_type=std_logic lab=iref1}
 C {lab_pin.sym} 440 520 0 1 {name=l147 sig_type=std_logic lab=vcc}
 T {iref1 switched leg} 510 495 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 520 0 0 {name=MP1E l=1.5u w=200u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 520 0 0 {name=MP1E l=1.5u w=800u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 490 0 1 {name=l148 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 820 520 0 0 {name=l149 sig_type=std_logic lab=psw}
 C {lab_pin.sym} 860 550 0 1 {name=l150 sig_type=std_logic lab=iref1}
@@ -164,10 +164,10 @@ C {lab_pin.sym} 2080 780 0 0 {name=l187 sig_type=std_logic lab=cpl_b}
 C {lab_pin.sym} 2120 810 0 1 {name=l188 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2120 780 0 1 {name=l189 sig_type=std_logic lab=gnd}
 T {half the PMOS width} 2190 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2520 780 0 0 {name=CC model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2520 780 0 0 {name=CC model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 2520 750 0 1 {name=l190 sig_type=std_logic lab=psw}
 C {lab_pin.sym} 2520 810 0 1 {name=l191 sig_type=std_logic lab=cpl}
-T {5 pF: a 2 V step on cpl moves psw from
+T {7.5 pF: a 2 V step on cpl moves psw from
 vcc to pbias, matched at tt} 2610 755 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2940 780 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 2940 750 0 1 {name=l192 sig_type=std_logic lab=cpl}

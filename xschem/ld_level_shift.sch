@@ -124,3 +124,22 @@ C {lab_pin.sym} 2080 780 0 0 {name=l169 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 2120 810 0 1 {name=l170 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2120 780 0 1 {name=l171 sig_type=std_logic lab=gnd}
 T {half the PMOS width} 2190 755 0 0 0.2 0.2 {}
+T {LOW MODE WITHOUT VDDL} 0 1210 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1300 0 0 {name=MPW l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=l200 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} -20 1300 0 0 {name=l201 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 20 1330 0 1 {name=l202 sig_type=std_logic lab=nvddl}
+C {lab_pin.sym} 20 1300 0 1 {name=l203 sig_type=std_logic lab=vcc}
+T {always on, under 2 uA: nvddl sits at vcc until vddl rises} 90 1275 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1300 0 0 {name=MNW l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 1270 0 1 {name=l204 sig_type=std_logic lab=nvddl}
+C {lab_pin.sym} 400 1300 0 0 {name=l205 sig_type=std_logic lab=vddl}
+C {lab_pin.sym} 440 1330 0 1 {name=l206 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 440 1300 0 1 {name=l207 sig_type=std_logic lab=gnd}
+T {pulls nvddl low once vddl passes its threshold} 510 1275 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1300 0 0 {name=MNV l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 1270 0 1 {name=l208 sig_type=std_logic lab=b}
+C {lab_pin.sym} 820 1300 0 0 {name=l209 sig_type=std_logic lab=nvddl}
+C {lab_pin.sym} 860 1330 0 1 {name=l210 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 860 1300 0 1 {name=l211 sig_type=std_logic lab=gnd}
+T {Without vddl neither input device conducts, so this pulls b low and the latch settles in low mode (out low, out_b high) rather than in the contention of both outputs low} 930 1275 0 0 0.2 0.2 {}

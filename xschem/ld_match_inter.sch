@@ -26,10 +26,10 @@ C {sg13g2_pr/rppd.sym} 0 450 0 0 {name=R1 w=4u l=1.89u body=gnd model=rppd spice
 C {devices/lab_pin.sym} 0 420 0 1 {name=l7 lab=a}
 C {devices/lab_pin.sym} 0 480 0 1 {name=l8 lab=s}
 T {140 ohm: the shunt in high mode, with M1 on} 70 425 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R2 w=2u l=2.28u body=gnd model=rppd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 600 0 0 {name=R2 w=2u l=118.7u body=gnd model=rsil spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 570 0 1 {name=l9 lab=s}
 C {devices/lab_pin.sym} 0 630 0 1 {name=l10 lab=gnd}
-T {330 ohm segment, added in low mode: gm2 x Z holds within 2 dB} 70 575 0 0 0.2 0.2 {}
+T {420 ohm segment, added in low mode: gm2 x Z holds within 2 dB. rsil rises with temperature as gm falls, which steadies the low-mode gain} 70 575 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 750 0 0 {name=M1 w=10u l=0.45u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 720 0 1 {name=l11 lab=s}
 C {devices/lab_pin.sym} -20 750 0 0 {name=l12 lab=mode_hv}

@@ -17,32 +17,30 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=e[8:0]}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=gnd}
 T {9 units of Nx=10, 0.1 mA per emitter at 9 mA, the density of QD1} 70 -25 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 150 0 0 {name=R1[8:0] w=1u l=10u body=gnd model=rsil spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 150 0 0 {name=R1[8:0] w=1u l=4.3u body=gnd model=rsil spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 120 0 1 {name=l5 lab=e[8:0]}
-C {devices/lab_pin.sym} 0 180 0 1 {name=l6 lab=gnd}
-T {77.6 ohm degeneration per unit: gm x Re = 3 at 9 mA} 70 125 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=QR Nx=5 model=npn13G2 spiceprefix=X}
+C {devices/lab_pin.sym} 0 180 0 1 {name=l6 lab=d[8:0]}
+C {sg13g2_pr/rppd.sym} 200 150 0 0 {name=R1P[8:0] w=8u l=0.93u body=gnd model=rppd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 200 120 0 1 {name=l61 lab=d[8:0]}
+C {devices/lab_pin.sym} 200 180 0 1 {name=l62 lab=gnd}
+T {77.4 ohm degeneration per unit, gm x Re = 3 at 9 mA: half rsil, half rppd, so it rises half as fast with temperature as rsil alone and the gain drifts less}  70 125 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=QR[4:0] Nx=1 model=npn13G2 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l7 lab=rep1}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l8 lab=brep}
-C {devices/lab_pin.sym} 20 330 0 1 {name=l9 lab=erep}
+C {devices/lab_pin.sym} 20 330 0 1 {name=l9 lab=erep[4:0]}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l10 lab=gnd}
-T {replica: half a unit, 0.5 mA in high mode} 70 275 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 450 0 0 {name=RR[1:0] w=1u l=10u body=gnd model=rsil spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 420 0 1 {name=l11 lab=erep,erep2}
-C {devices/lab_pin.sym} 0 480 0 1 {name=l12 lab=erep2,gnd}
-T {two degeneration units in series for Nx=5} 70 425 0 0 0.2 0.2 {}
+T {replica: five separate Nx=1 devices at the array's density, 0.5 mA in high mode; each carries its own area draw, so the sum matches better than one device} 70 275 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 0 450 0 0 {name=RR[4:0] w=1u l=55.2u body=gnd model=rsil spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 420 0 1 {name=l11 lab=erep[4:0]}
+C {devices/lab_pin.sym} 0 480 0 1 {name=l12 lab=drep[4:0]}
+C {sg13g2_pr/rppd.sym} 200 450 0 0 {name=RRP[4:0] w=1u l=1.25u body=gnd model=rppd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 200 420 0 1 {name=l63 lab=drep[4:0]}
+C {devices/lab_pin.sym} 200 480 0 1 {name=l64 lab=gnd}
+T {775 ohm, ten units of degeneration for Nx=1, split as the array's} 70 425 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RB2 w=1u l=20.5u body=gnd model=rppd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 570 0 1 {name=l13 lab=vb}
 C {devices/lab_pin.sym} 0 630 0 1 {name=l14 lab=brep}
 T {5.4 kohm = 18 x RB0} 70 575 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 750 0 0 {name=CW1 C=30f model=cparasitic spiceprefix=X}
-C {devices/lab_pin.sym} 0 720 0 1 {name=l15 lab=x}
-C {devices/lab_pin.sym} 0 780 0 1 {name=l16 lab=gnd}
-T {collector rail} 70 725 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=CW2 C=30f model=cparasitic spiceprefix=X}
-C {devices/lab_pin.sym} 0 870 0 1 {name=l17 lab=in}
-C {devices/lab_pin.sym} 0 930 0 1 {name=l18 lab=gnd}
-T {base rail} 70 875 0 0 0.2 0.2 {}
 T {CASCODE} 660 -110 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=M1 w=54u l=0.45u ng=6 m=10 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l19 lab=out}
@@ -71,24 +69,27 @@ C {devices/lab_pin.sym} 1380 150 0 0 {name=l32 lab=iref1}
 C {devices/lab_pin.sym} 1420 180 0 1 {name=l33 lab=m}
 C {devices/lab_pin.sym} 1420 150 0 1 {name=l34 lab=gnd}
 T {top diode: QD1 sees one Vbe} 1470 125 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1400 300 0 0 {name=QD1 Nx=1 model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 1400 300 0 0 {name=QD1[3:0] Nx=1 model=npn13G2 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 270 0 1 {name=l35 lab=m}
 C {devices/lab_pin.sym} 1380 300 0 0 {name=l36 lab=bref}
-C {devices/lab_pin.sym} 1420 330 0 1 {name=l37 lab=eref}
+C {devices/lab_pin.sym} 1420 330 0 1 {name=l37 lab=eref[3:0]}
 C {devices/lab_pin.sym} 1420 300 0 1 {name=l38 lab=gnd}
-T {0.1 mA per emitter at 100 uA, as the array (ratio 90)} 1470 275 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1400 450 0 0 {name=R3[9:0] w=1u l=10u body=gnd model=rsil spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1400 420 0 1 {name=l39 lab=eref,rn[1:9]}
-C {devices/lab_pin.sym} 1400 480 0 1 {name=l40 lab=rn[1:9],gnd}
-T {ten degeneration units in series: same drop as the array in both modes} 1470 425 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 600 0 0 {name=RB1 w=0.5u l=51.7u body=gnd model=rppd spiceprefix=X b=0 m=1}
+T {four Nx=1 devices, 0.1 mA per emitter at 400 uA as the array (ratio 22.5)} 1470 275 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1400 450 0 0 {name=R3[3:0] w=1u l=55.2u body=gnd model=rsil spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1400 420 0 1 {name=l39 lab=eref[3:0]}
+C {devices/lab_pin.sym} 1400 480 0 1 {name=l40 lab=dref[3:0]}
+C {sg13g2_pr/rppd.sym} 1600 450 0 0 {name=R3P[3:0] w=1u l=1.25u body=gnd model=rppd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1600 420 0 1 {name=l65 lab=dref[3:0]}
+C {devices/lab_pin.sym} 1600 480 0 1 {name=l66 lab=gnd}
+T {775 ohm each, ten units of degeneration split as the array's: same drop as the array in both modes} 1470 425 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 600 0 0 {name=RB1 w=0.5u l=12.9u body=gnd model=rppd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1400 570 0 1 {name=l41 lab=vb}
 C {devices/lab_pin.sym} 1400 630 0 1 {name=l42 lab=bref}
-T {27 kohm = 90 x RB0} 1470 575 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 750 0 0 {name=C2 w=7u l=7u model=cap_cmim spiceprefix=X m=1}
+T {6.8 kohm = 22.5 x RB0} 1470 575 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 750 0 0 {name=C2 w=14u l=14u model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 1400 720 0 1 {name=l43 lab=vb}
 C {devices/lab_pin.sym} 1400 780 0 1 {name=l44 lab=bref}
-T {80 fF: cancels the pole of RB1 and QD1} 1470 725 0 0 0.2 0.2 {}
+T {300 fF: cancels the pole of RB1 and QD1, four times the capacitance at a quarter of the resistance} 1470 725 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 900 0 0 {name=R4 w=0.5u l=82.5u body=gnd model=rppd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1400 870 0 1 {name=l45 lab=vb}
 C {devices/lab_pin.sym} 1400 930 0 1 {name=l46 lab=gnd}

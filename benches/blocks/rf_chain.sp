@@ -56,7 +56,7 @@ foreach m 1 0
   * The tone starts at 20 ns, so idle currents are read before it and the Vce peaks with it.
   save v(rfout) v(s1in) v(s2in) v(s1drain) v(s2drain) i(vic1) i(vic2) i(vrep1) i(vrep2) v(vcc)
   + v(iref1) v(iref2) v(rep1) v(rep2) v(xst1.x) v(xst2.x) v(xst1.m) v(xst2.m) v(xst1.vb) v(xst2.vb)
-  + v(xst1.eref) v(xst2.eref) v(xst1.erep) v(xst2.erep) v(xst2.fc)
+  + v(xst1.eref[0]) v(xst2.eref[0]) v(xst1.erep[0]) v(xst2.erep[0]) v(xst2.fc)
   + "xst1.e[0]" "xst1.e[1]" "xst1.e[2]" "xst1.e[3]" "xst1.e[4]" "xst1.e[5]" "xst1.e[6]" "xst1.e[7]" "xst1.e[8]"
   + "xst2.e[0]" "xst2.e[1]" "xst2.e[2]" "xst2.e[3]" "xst2.e[4]" "xst2.e[5]" "xst2.e[6]" "xst2.e[7]" "xst2.e[8]" "xst2.e[9]"
   + "xst2.e[10]" "xst2.e[11]" "xst2.e[12]" "xst2.e[13]" "xst2.e[14]" "xst2.e[15]" "xst2.e[16]" "xst2.e[17]" "xst2.e[18]" "xst2.e[19]"
@@ -100,13 +100,13 @@ foreach m 1 0
     end
   end
   let vce_diode1 = vecmax((v(iref1) - v(xst1.m))*late)
-  let vce_ref1 = vecmax((v(xst1.m) - v(xst1.eref))*late)
+  let vce_ref1 = vecmax((v(xst1.m) - v("xst1.eref[0]"))*late)
   let vce_fol1 = vecmax((v(vcc) - v(xst1.vb))*late)
-  let vce_rep1 = vecmax((v(rep1) - v(xst1.erep))*late)
+  let vce_rep1 = vecmax((v(rep1) - v("xst1.erep[0]"))*late)
   let vce_diode2 = vecmax((v(iref2) - v(xst2.m))*late)
-  let vce_ref2 = vecmax((v(xst2.m) - v(xst2.eref))*late)
+  let vce_ref2 = vecmax((v(xst2.m) - v("xst2.eref[0]"))*late)
   let vce_fol2 = vecmax((v(xst2.fc) - v(xst2.vb))*late)
-  let vce_rep2 = vecmax((v(rep2) - v(xst2.erep))*late)
+  let vce_rep2 = vecmax((v(rep2) - v("xst2.erep[0]"))*late)
   let vds_cas1 = vecmax((v(s1drain) - v(xst1.x))*late)
   let vds_cas2 = vecmax((v(s2drain) - v(xst2.x))*late)
   echo "vce_peak_array1_$md = $&vce_arr1"

@@ -1,26 +1,26 @@
 * DEVICE STRESS
 * Vce of every npn13G2 kind in the IP and Vds of both cascodes, over the whole run. The array units of a stage
-* are alike, so unit 0 stands for its array. Bus bits are read by quoted names.
+* are alike, so unit 0 stands for its array, and so for the reference and replica units. Bus bits are read by quoted names.
 .save v(vcc) v(vddl)
 .save v(xdut.xcore.s1_out) v(xdut.xcore.xstage1.x) v(xdut.xcore.xstage1.e[0]) v(xdut.xcore.rep1)
-.save v(xdut.xcore.xstage1.erep) v(xdut.xcore.xstage1.vb) v(xdut.xcore.iref1) v(xdut.xcore.xstage1.m)
-.save v(xdut.xcore.xstage1.eref)
+.save v(xdut.xcore.xstage1.erep[0]) v(xdut.xcore.xstage1.vb) v(xdut.xcore.iref1) v(xdut.xcore.xstage1.m)
+.save v(xdut.xcore.xstage1.eref[0])
 .save v(xdut.xcore.s2_out) v(xdut.xcore.xstage2.x) v(xdut.xcore.xstage2.e[0]) v(xdut.xcore.rep2)
-.save v(xdut.xcore.xstage2.erep) v(xdut.xcore.xstage2.vb) v(xdut.xcore.iref2) v(xdut.xcore.xstage2.m)
-.save v(xdut.xcore.xstage2.eref) v(xdut.xcore.xstage2.fc)
+.save v(xdut.xcore.xstage2.erep[0]) v(xdut.xcore.xstage2.vb) v(xdut.xcore.iref2) v(xdut.xcore.xstage2.m)
+.save v(xdut.xcore.xstage2.eref[0]) v(xdut.xcore.xstage2.fc)
 .save v(xdut.xcore.xdetector.nref) v(xdut.xcore.vdet)
 .control
 let vce_stage1 = v(xdut.xcore.xstage1.x) - v("xdut.xcore.xstage1.e[0]")
-let vce_replica1 = v(xdut.xcore.rep1) - v(xdut.xcore.xstage1.erep)
+let vce_replica1 = v(xdut.xcore.rep1) - v("xdut.xcore.xstage1.erep[0]")
 let vce_follower1 = v(vcc) - v(xdut.xcore.xstage1.vb)
 let vce_diode1_upper = v(xdut.xcore.iref1) - v(xdut.xcore.xstage1.m)
-let vce_diode1_lower = v(xdut.xcore.xstage1.m) - v(xdut.xcore.xstage1.eref)
+let vce_diode1_lower = v(xdut.xcore.xstage1.m) - v("xdut.xcore.xstage1.eref[0]")
 let vds_cascode1 = v(xdut.xcore.s1_out) - v(xdut.xcore.xstage1.x)
 let vce_stage2 = v(xdut.xcore.xstage2.x) - v("xdut.xcore.xstage2.e[0]")
-let vce_replica2 = v(xdut.xcore.rep2) - v(xdut.xcore.xstage2.erep)
+let vce_replica2 = v(xdut.xcore.rep2) - v("xdut.xcore.xstage2.erep[0]")
 let vce_follower2 = v(xdut.xcore.xstage2.fc) - v(xdut.xcore.xstage2.vb)
 let vce_diode2_upper = v(xdut.xcore.iref2) - v(xdut.xcore.xstage2.m)
-let vce_diode2_lower = v(xdut.xcore.xstage2.m) - v(xdut.xcore.xstage2.eref)
+let vce_diode2_lower = v(xdut.xcore.xstage2.m) - v("xdut.xcore.xstage2.eref[0]")
 let vds_cascode2 = v(xdut.xcore.s2_out) - v(xdut.xcore.xstage2.x)
 let vce_detector_ref = v(xdut.xcore.xdetector.nref)
 let vce_detector = v(vddl) - v(xdut.xcore.vdet)

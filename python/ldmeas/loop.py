@@ -22,11 +22,31 @@ FIGURE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)\s*$", re.I | re.M)
 
 @dataclasses.dataclass(frozen=True)
 class Break:
-    """Where a loop is cut: the pin of one or more instances in a cell, on the loop's forward side."""
+    """Where a loop is cut: the pin of one or more instances in a cell, on the loop's forward side.
+
+    The instances are named, or, where on is given, they are every instance of model whose pins sit on those nets
+    ((pin, net) pairs). An extracted netlist numbers its devices, so there only the connections find them."""
 
     cell: str
     instances: tuple
     pin: str
+    model: str = ""
+    on: tuple = ()
+
+    def chooses(self, name, model, nodes, ports):
+        if not self.on:
+            return any(is_instance(name, wanted) for wanted in self.instances)
+        if model.lower() != self.model.lower():
+            return False
+        order = ports.get(model.lower()) or KIT_PORTS.get(model.lower())
+        if order is None or len(order) != len(nodes):
+            return False
+        return all(pin in order and nodes[order.index(pin)].lower() == net.lower() for pin, net in self.on)
+
+    def described(self):
+        if not self.on:
+            return "instance " + " or ".join(self.instances)
+        return f"{self.model} with " + " and ".join(f"{pin} on {net}" for pin, net in self.on)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -134,7 +154,7 @@ def insert_probe(netlist, loop, where):
             continue
         nodes, model = instance_nodes(words)
         connections = tuple(word.lower() for word in [*nodes, model])
-        if not any(is_instance(words[0], wanted) for wanted in where.instances):
+        if not where.chooses(words[0], model, nodes, ports):
             others.setdefault(connections, []).append(words[0])
             continue
         found_connections.add(connections)
@@ -151,7 +171,7 @@ def insert_probe(netlist, loop, where):
         lines[index] = " ".join(words)
         found.append(words[0])
     if not found:
-        raise MeasureError(f"{where.cell} has no instance {' or '.join(where.instances)}")
+        raise MeasureError(f"{where.cell} has no {where.described()}")
     # A copy in parallel with a cut instance would carry the loop past the probe.
     if parallel := [name for connections in found_connections for name in others.get(connections, [])]:
         raise MeasureError(f"{where.cell}: {', '.join(parallel)} in parallel with {', '.join(found)} must be cut too")
