@@ -4,18 +4,21 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
 CONFIG := signoff/ledge_drive.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# Four runs at once at most: on more cores the runs slow each other and cost more CPU time in all.
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 export PDK_ROOT
 
 CELLS := $(basename $(notdir $(wildcard xschem/ld_*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/cosim/ld_seq_cosim.so
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/ld_*.tcl))
+MERGED := $(LAYOUTS:build/layout/%.gds=build/merged/%.spice)
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all netlists cosim layout layout-plots deps main test pytest detector-curve crossings clean
+.PHONY: all netlists cosim layout merged layout-plots deps main test pytest detector-curve crossings clean
 
-all: netlists cosim layout
+all: netlists cosim layout merged
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -35,6 +38,15 @@ build/layout/%.gds: layout/%.tcl layout/pcells.py
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@" >&2; exit 1; }
+
+# The benches simulate each drawn stage from Magic's extraction with its MOS fingers merged back into the
+# schematic's instances, which keeps every capacitor and cuts the RF transients' time.
+merged: $(MERGED)
+
+build/merged/%.spice: build/layout/%.gds build/netlist/%.spice python/merge_fingers.py
+	@mkdir -p build/merged
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) python/merge_fingers.py build/netlist/$*.spice build/extracted/$*.spice $@
 
 # The pictures in doc/ are generated files; this target remakes them.
 layout-plots: $(LAYOUTS)
@@ -69,10 +81,13 @@ detector-curve: deps all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Each configuration in signoff/ is run whole, the drawn blocks first.
+# Each configuration in signoff/ is run whole, the drawn blocks first, and pytest after them. A failure anywhere
+# fails the target, once everything has run.
 test: deps all
-	for config in $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG); do signoff run $$config || exit 1; done
-	$(PYTHON) -m pytest -q tests
+	status=0; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG); do signoff run -j $(JOBS) $$config || status=1; done; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	exit $$status
 
 # Block benches at the crossings of the ranges, outside CI.
 crossings: deps netlists

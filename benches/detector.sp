@@ -2,22 +2,25 @@ ledge-drive detector transfer, tone steps from 0 to 10 dBm output
 .include $ROOT/spice/ledge_drive.spice
 
 * SUPPLIES AND BIAS
-vvcc vcc 0 pwl(0 0 100n {vdd})
-vvddl vddl 0 pwl(0 0 100n {vlogic})
-iiref 0 iref pwl(0 0 100n 50u)
+* The run starts from the operating point at full supply. The power bench covers the ramp and start-up.
+vvcc vcc 0 {vdd}
+vvddl vddl 0 {vlogic}
+iiref 0 iref 50u
 
 * STATIC LOGIC
 * The sequencer's done state in high mode: the test mux reads vdet onto atest and the tester's 10 pF.
-vmode mode_d 0 pwl(0 0 100n {vlogic})
+vmode mode_d 0 {vlogic}
 vref ref_d 0 0
 vsel0 sel0_d 0 0
-vsel1 sel1_d 0 pwl(0 0 100n {vlogic})
-ven en_d 0 pwl(0 0 100n {vlogic})
+vsel1 sel1_d 0 {vlogic}
+ven en_d 0 {vlogic}
 catest atest 0 10p
 
 * STEPPED TONE
-* The first level holds through start-up; each later level adds 1 dB for one step.
-.param pin_first=-30 levels=19 t_first=400n t_step=60n
+* The first level holds from the operating point; each later level adds 1 dB for one step. atest follows vdet
+* behind the tester's 10 pF with about 8 ns, so a step is 25 ns and atest is read over its last 5 cycles, about
+* 1 mV short of its final value. The nominal curve comes from this bench at tt, so the lag cancels in error_db.
+.param pin_first=-30 levels=19 t_first=30n t_step=25n
 .param t_stop={t_first + (levels - 1)*t_step}
 bsrc src 0 v = {sqrt(8*50*1e-3)} * pow(10, (pin_first + (time >= t_first ? floor((time - t_first)/t_step) + 1 : 0))/20)
 + * sin(2*3.14159265358979*1.95e9*time)
@@ -26,6 +29,10 @@ rload rfout 0 50
 
 xdut rfin rfout vcc vddl 0 iref atest mode_d mode_d ref_d sel0_d sel1_d en_d low_ok high_ok ld_core
 
+* SOLVER
+* KLU factors this circuit several times faster than Sparse, which can keep a poor pivot order from the
+* operating point. Both give the same time points, and figures within 1e-4 dB.
+.option klu
 .tran 12.8p {t_stop} 0 12.8p
 .save v(src) v(rfout) v(atest)
 .control

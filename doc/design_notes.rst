@@ -74,6 +74,12 @@ RF chain
   We tried all-rppd degeneration first (20.70 dB at slow hot) and dropped it, since stage 1 would have lost its
   rsil. The rsil segment alone, with stage 1 unchanged, gave 19.83 dB at 330 ohm.
 
+* **The stage-1 follower reaches 1.50 V of Vce at power-up (open).** In the powerup bench at fast cold, with vcc
+  ramped over 100 ns before vddl, the follower's Vce peaks at 1.5006 V 150 ns into the run, while vb is still
+  rising and the device carries almost no current. The schematic read 1.463 V, and extraction slows vb. Stage 2's
+  followers sit on a collector divider at 0.88 of vcc and peak at 1.29 V. The same divider in stage 1 means
+  redrawing it, so the project row powerup_vce stands in signoff/pending. This is the first attempt.
+
 Sense, window and detector
 --------------------------
 
@@ -159,6 +165,11 @@ Bias DAC and level shifter
   We run the diode at 200 uA and add a 5 pF charge-compensation capacitor whose far plate steps with mode_hv_b,
   so the switched gates move from vcc to pbias with little charge drawn from the diode. The slowest output now
   settles to 1% in 31 ns at typical and 92 ns at slow cold (63% in 12 ns).
+* **pbias recovered too slowly at slow MOS with fast passives.** Stage 1's wider legs (T4) put about 40% more
+  gate on pbias. At the crossing slow_passive_bcs (ss, -20 C, 1.9 V, passives and HBTs at bcs) the outputs then
+  settled after a change to high mode with a 49.9 ns time constant, over the plan's 40 ns, and reached 1% in
+  172 ns. The PMOS diode now runs at 300 uA (MNP 600 um, MPREF 3000 um, the same density as before), and the dac
+  block bench reads 32.4 ns and 140 ns there.
 * **A flipped-follower pbias was dropped.** Its reference device sat at 1.3 V of Vsd against 0.4 V on the legs, and
   barrier lowering in weak inversion left the legs 22% low. It would also have added a bias loop.
 * **The leg pull-up and the pass switch conducted together.** mode_hv_b fell before mode_hv rose, so vcc fed
@@ -185,3 +196,188 @@ Benches
   level at the buffers' inputs. modestep and the self-test benches keep the logic.
 * **Relative tolerance.** modestep at reltol 1e-3 ran in 5.5 minutes against 12 minutes at 1e-4, but its
   low-mode gain moved by 0.14 dB. The benches keep 1e-4.
+* **A failed operating point printed a leg margin of zero.** The power bench read each DAC leg's saturation
+  margin from an operating point with the supplies held, and in one mismatch sample that operating point did not
+  converge, so the margin printed 0 and the run was void. The margins are now averaged over each mode's window of
+  the transient, which gives the same figure (100.8 mV at slow cold) with no second solve.
+
+Bench time
+----------
+
+The four RF transients took 136 of the 151 CPU minutes of the first whole run. They now start from the operating
+point at full supply. The power, powerup and self-test benches keep the supply ramps and the start-up.
+
+* **modestep** holds 150 ns in high mode, then 225 ns in low mode and 225 ns in high mode, which is 200 ns of
+  settling and the 40 cycles that read the final value. The co-simulated sequencer posts its outputs only after the
+  operating point, which it solves in low mode, so the first window opens with a change to high mode and must let
+  the gain settle. With the d_cosim model and its bridges in the deck, reltol 1e-4 rejects about two time points
+  in five. reltol 3e-4 and 1e-3 halve the run but move the gain by 0.06 to 0.18 dB, so modestep keeps 1e-4.
+* **p1db_high and p1db_low** keep their two reference levels, then step 1 dB every 20 ns from 3 dB under the
+  lowest compression point of the corners to about 3 dB over the highest. Up to compression the output settles
+  within 0.02 dB in 10 ns, and the last 20 cycles of a step are read. The fit fails if the two levels around the
+  compression point lie more than 1.5 dB apart.
+* **detector** keeps its 19 levels at 25 ns each. atest follows vdet behind the tester's 10 pF with about 8 ns, so
+  it is read over the last 5 cycles of a step, about 1 mV short of its settled value. The nominal curve comes from
+  the same bench at tt (``make detector-curve``), now with the stages extracted.
+* The three decks use KLU. Sparse kept a poor pivot order from the operating point at some corners, and both give
+  the same time points and figures within 1e-4 dB.
+* The self-test benches run on the 30 MHz clock, the fastest of the pins table, which shortens each run by a
+  quarter and leaves each step the least time to settle.
+
+The table compares the old and new decks on the same schematics, one run each (``signoff sim ... -j 1`` under
+``/usr/bin/time``, on a loaded machine, so CPU times are good to about 20%). CPU is user plus sys in minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Figure
+     - Old
+     - New
+     - Old CPU
+     - New CPU
+   * - modestep
+     - tt
+     - gain_high_db, gain_low_db
+     - 26.224, 23.841
+     - 26.222, 23.842
+     - 13.7
+     - 6.6
+   * - modestep
+     - tt
+     - settle_low_ns, settle_high_ns
+     - 34.36, 15.90
+     - 34.36, 15.90
+     -
+     -
+   * - modestep
+     - slow_hot
+     - gain_high_db, gain_low_db
+     - 23.129, 19.381
+     - 23.140, 19.381
+     - 13.9
+     - 7.1
+   * - p1db_high
+     - tt
+     - op1db_dbm
+     - 12.24
+     - 12.25
+     - 12.0
+     - 2.0
+   * - p1db_high
+     - slow_hot
+     - op1db_dbm
+     - 11.264
+     - 11.273
+     - 11.3
+     - 1.6
+   * - p1db_high
+     - fast_cold
+     - op1db_dbm, vce_peak_v, vds_peak_v
+     - 12.604, 1.302, 1.563
+     - 12.627, 1.302, 1.563
+     - 14.9
+     - 2.5
+   * - p1db_low
+     - tt
+     - op1db_dbm
+     - 5.794
+     - 5.785
+     - 9.9
+     - 2.2
+   * - p1db_low
+     - slow_hot
+     - op1db_dbm
+     - 5.517
+     - 5.514
+     - 10.1
+     - 1.8
+   * - p1db_low
+     - fast_cold
+     - op1db_dbm, vce_peak_v, vds_peak_v
+     - 6.054, 1.302, 1.149
+     - 6.050, 1.302, 1.149
+     - 11.3
+     - 2.6
+   * - detector
+     - tt
+     - error_db
+     - 0.001
+     - 0.000
+     - 8.2
+     - 2.8
+   * - detector
+     - slow_hot
+     - error_db
+     - 0.245
+     - 0.290
+     - 8.0
+     - 2.4
+
+Every figure moved by less than 0.05 dB, settling did not move, and the peak voltages moved by less than 1 mV. The
+run peaks (vce_run_peak_v and vds_run_peak_*) cover a different sweep now and are not compared.
+
+Crossings of the ranges
+-----------------------
+
+We ran each block bench once outside CI (``make crossings``, which calls scripts/crossings) at three crossings of
+the specification's ranges, on the schematics. The script judges each run by conditions taken from the rows, or
+from the block's job where a block bench prints no row's figure, and a run that does not finish fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Temperature
+     - vcc, vddl
+     - Passives and HBTs
+   * - fast_hot_low
+     - ff
+     - 85 C
+     - 1.9 V, 1.08 V
+     - typical
+   * - slow_passive_bcs
+     - ss
+     - -20 C
+     - 1.9 V, 1.08 V
+     - bcs
+   * - fast_passive_wcs
+     - ff
+     - 85 C
+     - 2.1 V, 1.32 V
+     - wcs
+
+All 21 runs work. The DAC keeps its 2.5 ratio and settles with a time constant of 6.7 to 32.4 ns after a change
+to high mode, after the fix to pbias above (49.9 ns at slow_passive_bcs before it). Its outputs stay within 1%
+up to 8 mV under the mirror head at fast_passive_wcs, the least of the three. rf_chain reads S21 of 25.4, 28.3
+and 24.5 dB in high mode and 23.5, 27.1 and 21.8 dB in low mode, with S11 of -11.4 dB or less and no array over
+1.19 V of Vce. The sense drops read 0.273 to 0.328 V, which the window's ladder follows with the resistor corner.
+Detector, mux, sequencer and window work at all three. At slow_passive_bcs with iref open only the reference check
+of step 0 fails, which is enough to make the self-test report a fail.
+
+Extraction
+----------
+
+* **Magic extracts a multi-finger MOS one finger at a time,** so the two cascodes came out as 60 and 300 PSP
+  instances where the schematics have ten each. A p1db_high run at tt took 5.5 CPU minutes against 2.0 on the
+  schematic. python/merge_fingers.py writes each group of parallel fingers back as the schematic's instances, with
+  the fingers' own junction areas and perimeters summed and every extracted capacitor kept, and both the
+  configurations simulate that netlist (``extracted`` in signoff/). The same run then took 2.8 minutes.
+* **The merged netlist reads about 0.8 dB more gain than the finger-by-finger one.** p1db_high at tt gave a
+  small-signal gain of 26.02 dB and an op1db of 12.33 dBm merged, against 25.26 dB and 12.69 dBm finger by finger.
+  Simulated one finger at a time, the kit's PSP model adds gate capacitance at each finger's edges, and the kit
+  puts its fixed 35 ohm of gate resistance in every instance. The merged netlist models the cascodes as drawn in
+  the schematic, as multi-finger devices, with the layout's junctions. S21 of both stages extracted finger by
+  finger was 19.70 dB in low mode at slow hot, over the 18 dB row.
+* **The emitter nets of alike units carry no schematic names after LVS,** since netgen cannot tell alike units
+  apart, so the stress probes of the array, reference and replica emitters found no vector. Each layout labels the
+  emitter net of its first array, reference and replica unit (e[0], eref[0], erep[0]).
+* **Stage 2's gate capacitor C1** is four 50 um plates (m=4) in place of one 100 um plate, since the kit's MIM
+  rule allows at most 5625 um2 a plate. The model gives 15.03 pF against 15.02 pF.
+* **Stage 2's bref line loaded the mirror loop.** bref runs 21.8 kohm to five reference units spread along the
+  row, and 126 fF of wiring on it took 16 deg of phase margin (43.8 deg at fast cold in low mode). It now runs alone
+  on Metal5, with RB1 and C2 beside the row, at about 35 fF.
+* **Magic's extraction hung while the guard ring was not tied to gnd.** The ring is now strapped to the ground
+  rail in both stages.

@@ -117,6 +117,17 @@ proc dummy {xc} {
     v 2 3 [expr {$xc - 0.3}] -31.6 [expr {$xc + 0.3}] -31.0
 }
 
+# The first unit of each kind gets its emitter net's schematic name, since the units are alike and LVS alone
+# cannot tell them apart. The benches probe these nets for Vce.
+proc name_emitter {kind xc} {
+    global named
+    if {[dict exists $named $kind]} return
+    dict set named $kind 1
+    box values [expr {$xc - 0.3}] -3.3 [expr {$xc + 0.3}] -2.7
+    label [dict get {A e[0] R eref[0] S erep[0]} $kind] c m2
+}
+set named [dict create]
+
 set k 0
 foreach unit $row {
     set xc [expr {$k * $pitch}]
@@ -127,18 +138,21 @@ foreach unit $row {
             v 1 3 [expr {$xc - 1.3}] 10.4 [expr {$xc + 1.3}] 11.0
             base $xc $y_in
             emitter $xc 1.0 s1_rsil4 4.3 s1_rp8 8.0 0.93
+            name_emitter A $xc
         }
         R {
             place s1_npn1 $xc 0
             collector $xc $y_m
             base $xc $y_bref
             emitter $xc 0.7 s1_rsil55 55.2 s1_rp1 1.0 1.25
+            name_emitter R $xc
         }
         S {
             place s1_npn1 $xc 0
             collector $xc $y_rep1
             base $xc $y_brep
             emitter $xc 0.7 s1_rsil55 55.2 s1_rp1 1.0 1.25
+            name_emitter S $xc
         }
         D {
             place s1_npn10 [expr {$xc - 8.325}] 0

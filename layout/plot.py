@@ -17,6 +17,7 @@ def main(gds, png):
     view = pya.LayoutView()
     view.load_layout(gds, True)
     view.load_layer_props(str(LAYERS))
+    view.set_config("text-visible", "false")
     view.max_hier()
     box = view.cellview(0).layout().top_cell().dbbox().enlarged(5, 5)
     view.zoom_box(box)

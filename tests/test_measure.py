@@ -119,6 +119,21 @@ def test_p1db_without_compression_fails():
         p1db(pin, pin + 20)
 
 
+def test_p1db_skips_levels_below_compression():
+    pin = np.concatenate([[-26.0, -25.0], np.arange(-20.0, -3.0, 1.0)])
+    gain = np.where(pin <= -10, 20.0, 20.0 - 0.5 * (pin + 10))
+    pin_1db, pout_1db = p1db(pin, pin + gain)
+    assert pin_1db == pytest.approx(-8.0, abs=1e-9)
+    assert pout_1db == pytest.approx(11.0, abs=1e-9)
+
+
+def test_p1db_coarse_across_compression_fails():
+    pin = np.array([-26.0, -25.0, -14.0, -4.0])
+    gain = np.where(pin <= -10, 20.0, 20.0 - 0.5 * (pin + 10))
+    with pytest.raises(MeasureError):
+        p1db(pin, pin + gain)
+
+
 def test_p1db_with_falling_input_fails():
     pin = np.arange(-4.0, -21.0, -1.0)
     with pytest.raises(MeasureError):
@@ -217,6 +232,16 @@ def test_modestep_figures(tmp_path, capsys, monkeypatch):
     assert float(figures["settle_high_ns"]) == pytest.approx(1e9 * expected_settle(low, high, 15e-9), abs=1.2)
 
 
+def test_modestep_moving_before_first_change_fails(tmp_path, monkeypatch):
+    modestep_table(tmp_path, 23.0, 20.0, 15e-9)
+    table = read_table(tmp_path / "modestep.dat")
+    t = table["time"]
+    drift = np.where(t < 300e-9, 1 + 0.3 * t / 300e-9, 1.0)
+    write_table(tmp_path / "modestep.dat", {**table, "out": table["out"] * drift})
+    monkeypatch.setattr(sys, "argv", ["ld_post", "modestep", "--folder", str(tmp_path)])
+    assert ld_post.main() == 1
+
+
 def test_modestep_missing_waveform_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(sys, "argv", ["ld_post", "modestep", "--folder", str(tmp_path)])
     assert ld_post.main() == 1
@@ -241,6 +266,37 @@ def test_compression_figures(tmp_path, capsys, monkeypatch):
     assert float(figures["ip1db_dbm"]) == pytest.approx(-7.5, abs=0.05)
     assert float(figures["vce_peak_v"]) == pytest.approx(0.8 + 0.05 * 13)
     assert float(figures["vds_peak_v"]) == pytest.approx(2 * (0.8 + 0.05 * 13))
+
+
+def compression_table(path, step, pins):
+    t = uneven_time(step * len(pins))
+    index = np.minimum((t // step).astype(int), len(pins) - 1)
+    gain = np.where(pins <= -10, 20.0, 20.0 - 0.4 * (pins + 10))
+    source = 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (pins / 10))
+    out = np.sqrt(2 * 50 * 1e-3 * 10 ** ((pins + gain) / 10))
+    vce = 0.8 + 0.05 * index
+    write_table(path / "p1db.dat", {
+        "time": t, "src": source[index] * np.cos(2 * np.pi * F0 * t), "out": -out[index] * np.cos(2 * np.pi * F0 * t)})
+    write_table(path / "stress.dat", {"time": t, "vce_q1": vce, "vce_q2": vce - 0.1, "vds_m1": 2 * vce})
+
+
+def test_compression_of_short_steps_with_reference(tmp_path, capsys, monkeypatch):
+    pins = np.concatenate([[-26.0, -25.0], np.arange(-16.0, -3.0, 1.0)])
+    compression_table(tmp_path, 20e-9, pins)
+    monkeypatch.setattr(sys, "argv", ["ld_post", "p1db", "--folder", str(tmp_path)])
+    assert ld_post.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["gain_ss_db"]) == pytest.approx(20.0, abs=0.02)
+    assert float(figures["op1db_dbm"]) == pytest.approx(11.5, abs=0.05)
+    assert float(figures["ip1db_dbm"]) == pytest.approx(-7.5, abs=0.05)
+    assert float(figures["vce_peak_v"]) == pytest.approx(0.8 + 0.05 * 11)
+    assert float(figures["vds_peak_v"]) == pytest.approx(2 * (0.8 + 0.05 * 11))
+
+
+def test_compression_of_too_short_steps_fails(tmp_path, monkeypatch):
+    compression_table(tmp_path, 12e-9, np.arange(-20.0, -3.0, 1.0))
+    monkeypatch.setattr(sys, "argv", ["ld_post", "p1db", "--folder", str(tmp_path)])
+    assert ld_post.main() == 1
 
 
 def test_sp_figures(tmp_path, capsys, monkeypatch):
@@ -298,8 +354,7 @@ def test_selftest_without_taps_fails(tmp_path, monkeypatch):
     assert ld_post.main() == 1
 
 
-def detector_table(path, slope=0.03):
-    step = 60e-9
+def detector_table(path, slope=0.03, step=60e-9):
     pouts = np.arange(-1.0, 12.0, 1.0)
     t = uneven_time(step * len(pouts))
     index = np.minimum((t // step).astype(int), len(pouts) - 1)
@@ -320,6 +375,42 @@ def test_detector_error_against_curve(tmp_path, capsys, monkeypatch, offset_v, e
     assert ld_post.main() == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["error_db"]) == pytest.approx(error, abs=0.03)
+
+
+@pytest.mark.parametrize("offset_v, error", [(0.03, 1.0), (-0.06, 2.0)])
+def test_detector_error_of_short_steps(tmp_path, capsys, monkeypatch, offset_v, error):
+    detector_table(tmp_path, step=20e-9)
+    curve = tmp_path / "curve.txt"
+    powers = np.arange(0.0, 11.0, 2.0)
+    curve.write_text("".join(f"{p} {0.2 + 0.03 * p + offset_v}\n" for p in powers))
+    monkeypatch.setattr(ld_post, "CURVE", curve)
+    monkeypatch.setattr(sys, "argv", ["ld_post", "detector", "--folder", str(tmp_path)])
+    assert ld_post.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["step1_pout_dbm"]) == pytest.approx(2.0, abs=0.03)
+    assert float(figures["step1_vdet_v"]) == pytest.approx(0.26, abs=1e-4)
+    assert float(figures["error_db"]) == pytest.approx(error, abs=0.03)
+
+
+def test_detector_reads_through_ripple(tmp_path, capsys, monkeypatch):
+    detector_table(tmp_path, step=25e-9)
+    table = read_table(tmp_path / "detector.dat")
+    ripple = 0.003 * np.sin(2 * np.pi * F0 * table["time"] + 0.3)
+    write_table(tmp_path / "detector.dat", {**table, "atest": table["atest"] + ripple})
+    curve = tmp_path / "curve.txt"
+    curve.write_text("".join(f"{p} {0.2 + 0.03 * p}\n" for p in np.arange(0.0, 11.0, 2.0)))
+    monkeypatch.setattr(ld_post, "CURVE", curve)
+    monkeypatch.setattr(sys, "argv", ["ld_post", "detector", "--folder", str(tmp_path)])
+    assert ld_post.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["step1_vdet_v"]) == pytest.approx(0.26, abs=2e-4)
+    assert float(figures["error_db"]) == pytest.approx(0.0, abs=0.03)
+
+
+def test_detector_of_too_short_steps_fails(tmp_path, monkeypatch):
+    detector_table(tmp_path, step=12e-9)
+    monkeypatch.setattr(sys, "argv", ["ld_post", "detector", "--folder", str(tmp_path)])
+    assert ld_post.main() == 1
 
 
 def test_detector_without_curve_fails(tmp_path, monkeypatch):

@@ -33,25 +33,25 @@ C {lab_pin.sym} 820 0 0 0 {name=l109 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 860 30 0 1 {name=l110 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 860 0 0 1 {name=l111 sig_type=std_logic lab=gnd}
 T {50 uA: five fingers, 1% low at 0.32 V} 930 -25 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 0 0 0 {name=MNP l=4u w=400u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 0 0 0 {name=MNP l=4u w=600u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 1 {name=l112 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1240 0 0 0 {name=l113 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1280 30 0 1 {name=l114 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1280 0 0 1 {name=l115 sig_type=std_logic lab=gnd}
-T {200 uA into the PMOS diode: sets the
+T {300 uA into the PMOS diode: sets the
 pbias slew and tau} 1350 -25 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1680 0 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 1680 -30 0 1 {name=l116 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1680 30 0 1 {name=l117 sig_type=std_logic lab=gnd}
 T {iref wire} 1770 -25 0 0 0.2 0.2 {}
 T {PMOS DIODE AND FIXED LEGS} 0 170 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=MPREF l=1.5u w=2000u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=MPREF l=1.5u w=3000u ng=150 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l118 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} -20 260 0 0 {name=l119 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 290 0 1 {name=l120 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 260 0 1 {name=l121 sig_type=std_logic lab=vcc}
-T {200 uA diode, ten units: pbias tau
-near 15 ns} 90 235 0 0 0.2 0.2 {}
+T {300 uA diode, fifteen units: pbias tau
+near 15 ns with the wider stage-1 legs} 90 235 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 260 0 0 {name=MP1A l=1.5u w=800u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 230 0 1 {name=l122 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 400 260 0 0 {name=l123 sig_type=std_logic lab=pbias}

@@ -21,31 +21,20 @@ C {sg13g2_pr/rppd.sym} 0 150 0 0 {name=R1[49:0] w=4u l=0.93u body=gnd model=rppd
 C {devices/lab_pin.sym} 0 120 0 1 {name=l5 lab=e[49:0]}
 C {devices/lab_pin.sym} 0 180 0 1 {name=l6 lab=gnd}
 T {77.6 ohm ballast per unit: gm x Re = 3 at 50 mA; rppd drifts less than rsil, so the gain drifts less} 70 125 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=QR Nx=5 model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=QR[4:0] Nx=1 model=npn13G2 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l7 lab=rep2}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l8 lab=brep}
-C {devices/lab_pin.sym} 20 330 0 1 {name=l9 lab=erep}
+C {devices/lab_pin.sym} 20 330 0 1 {name=l9 lab=erep[4:0]}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l10 lab=gnd}
-T {replica: half a unit, 0.5 mA in high mode} 70 275 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 450 0 0 {name=RR1 w=4u l=0.93u body=gnd model=rppd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 420 0 1 {name=l11 lab=erep}
-C {devices/lab_pin.sym} 0 480 0 1 {name=l12 lab=erep2}
-T {two ballast units in series for Nx=5} 70 425 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RR2 w=4u l=0.93u body=gnd model=rppd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 570 0 1 {name=l13 lab=erep2}
-C {devices/lab_pin.sym} 0 630 0 1 {name=l14 lab=gnd}
+T {replica: five separate Nx=1 devices at the array's density, 0.5 mA in high mode; each carries its own area draw, so the sum matches better than one device} 70 275 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 450 0 0 {name=RR[4:0] w=1u l=2.75u body=gnd model=rppd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 420 0 1 {name=l11 lab=erep[4:0]}
+C {devices/lab_pin.sym} 0 480 0 1 {name=l12 lab=gnd}
+T {779 ohm, ten units of ballast for Nx=1} 70 425 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 750 0 0 {name=RB2 w=1u l=84u body=gnd model=rppd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 720 0 1 {name=l15 lab=vb}
 C {devices/lab_pin.sym} 0 780 0 1 {name=l16 lab=brep}
 T {21.8 kohm = 100 x RB0, the base drop of the array} 70 725 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=CW1 C=100f model=cparasitic spiceprefix=X}
-C {devices/lab_pin.sym} 0 870 0 1 {name=l17 lab=x}
-C {devices/lab_pin.sym} 0 930 0 1 {name=l18 lab=gnd}
-T {collector rail across 50 units} 70 875 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1050 0 0 {name=CW2 C=100f model=cparasitic spiceprefix=X}
-C {devices/lab_pin.sym} 0 1020 0 1 {name=l19 lab=in}
-C {devices/lab_pin.sym} 0 1080 0 1 {name=l20 lab=gnd}
-T {base rail across 50 units} 70 1025 0 0 0.2 0.2 {}
 T {CASCODE} 660 -110 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=M1 w=300u l=0.45u ng=30 m=10 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l21 lab=out}
@@ -57,14 +46,10 @@ C {sg13g2_pr/rppd.sym} 700 150 0 0 {name=R2 w=1u l=4u body=gnd model=rppd spicep
 C {devices/lab_pin.sym} 700 120 0 1 {name=l25 lab=vcc}
 C {devices/lab_pin.sym} 700 180 0 1 {name=l26 lab=g}
 T {1.1 kohm: damps the gate on vcc, no DC current} 770 125 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 300 0 0 {name=C1 w=100u l=100u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 700 300 0 0 {name=C1 w=50u l=50u model=cap_cmim spiceprefix=X m=4}
 C {devices/lab_pin.sym} 700 270 0 1 {name=l27 lab=g}
 C {devices/lab_pin.sym} 700 330 0 1 {name=l28 lab=gnd}
-T {15 pF: gate at RF ground, 3 x Cgs} 770 275 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 450 0 0 {name=CW3 C=100f model=cparasitic spiceprefix=X}
-C {devices/lab_pin.sym} 700 420 0 1 {name=l29 lab=out}
-C {devices/lab_pin.sym} 700 480 0 1 {name=l30 lab=gnd}
-T {drain rail} 770 425 0 0 0.2 0.2 {}
+T {15 pF: gate at RF ground, 3 x Cgs; four plates, since one MIM may not exceed 75 um a side} 770 275 0 0 0.2 0.2 {}
 T {MIRROR} 1360 -110 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 1400 0 0 0 {name=QF[7:0] Nx=10 model=npn13G2 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l31 lab=fc}
@@ -90,19 +75,16 @@ C {devices/lab_pin.sym} 1380 600 0 0 {name=l42 lab=iref2}
 C {devices/lab_pin.sym} 1420 630 0 1 {name=l43 lab=m}
 C {devices/lab_pin.sym} 1420 600 0 1 {name=l44 lab=gnd}
 T {top diode: QD1 sees one Vbe} 1470 575 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1400 750 0 0 {name=QD1 Nx=5 model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 1400 750 0 0 {name=QD1[4:0] Nx=1 model=npn13G2 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 720 0 1 {name=l45 lab=m}
 C {devices/lab_pin.sym} 1380 750 0 0 {name=l46 lab=bref}
-C {devices/lab_pin.sym} 1420 780 0 1 {name=l47 lab=eref}
+C {devices/lab_pin.sym} 1420 780 0 1 {name=l47 lab=eref[4:0]}
 C {devices/lab_pin.sym} 1420 750 0 1 {name=l48 lab=gnd}
-T {0.1 mA per emitter at 500 uA, as the array (ratio 100)} 1470 725 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 900 0 0 {name=R3 w=4u l=0.93u body=gnd model=rppd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1400 870 0 1 {name=l49 lab=eref}
-C {devices/lab_pin.sym} 1400 930 0 1 {name=l50 lab=eref2}
+T {five Nx=1 devices, 0.1 mA per emitter at 500 uA as the array (ratio 100)} 1470 725 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 900 0 0 {name=R3[4:0] w=1u l=2.75u body=gnd model=rppd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1400 870 0 1 {name=l49 lab=eref[4:0]}
+C {devices/lab_pin.sym} 1400 930 0 1 {name=l50 lab=gnd}
 T {same ballast drop as the array in both modes} 1470 875 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 1050 0 0 {name=R4 w=4u l=0.93u body=gnd model=rppd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1400 1020 0 1 {name=l51 lab=eref2}
-C {devices/lab_pin.sym} 1400 1080 0 1 {name=l52 lab=gnd}
 C {sg13g2_pr/rppd.sym} 1400 1200 0 0 {name=RB1 w=1u l=84u body=gnd model=rppd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1400 1170 0 1 {name=l53 lab=vb}
 C {devices/lab_pin.sym} 1400 1230 0 1 {name=l54 lab=bref}
@@ -115,7 +97,3 @@ C {sg13g2_pr/rppd.sym} 1400 1500 0 0 {name=RB0 w=10u l=8u body=gnd model=rppd sp
 C {devices/lab_pin.sym} 1400 1470 0 1 {name=l57 lab=vb}
 C {devices/lab_pin.sym} 1400 1530 0 1 {name=l58 lab=in}
 T {215 ohm base feed: 15 mV at 69 uA} 1470 1475 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 1650 0 0 {name=CW4 C=30f model=cparasitic spiceprefix=X}
-C {devices/lab_pin.sym} 1400 1620 0 1 {name=l59 lab=vb}
-C {devices/lab_pin.sym} 1400 1680 0 1 {name=l60 lab=gnd}
-T {bias line} 1470 1625 0 0 0.2 0.2 {}

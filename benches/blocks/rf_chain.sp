@@ -2,7 +2,7 @@ rf_chain: input match, stage 1, inter-stage match, stage 2 and output match in b
 
 .option method=gear reltol=1e-4
 .param mode=1 pin_dbm=-25 f0=1.95e9
-.param iref1_val={mode > 0.5 ? 100u : 40u}
+.param iref1_val={mode > 0.5 ? 400u : 160u}
 .param iref2_val={mode > 0.5 ? 500u : 200u}
 .param vtone={sqrt(400*1e-3*pow(10, pin_dbm/10))}
 .csparam pin_dbm={pin_dbm}

@@ -1,5 +1,6 @@
-.param period={1/26e6}
-.param t_test=300n t_stop=4.4u
+* The fastest clock of the pins table leaves each step the least time to settle.
+.param period={1/30e6}
+.param t_test=300n t_stop=3.3u
 
 * SUPPLIES AND BIAS
 * Supplies ramp with test held low; test rises well after two clocks.
@@ -28,9 +29,9 @@ xdut rfin rfout vcc vddl 0 iref mode test clk pass done atest ledge_drive
 .save v(vddl) v(pass) v(done) v(atest)
 .control
 run
-meas tran vddl_end find v(vddl) at=4.35u
-meas tran pass_end find v(pass) at=4.35u
-meas tran done_end find v(done) at=4.35u
+meas tran vddl_end find v(vddl) at=3.25u
+meas tran pass_end find v(pass) at=3.25u
+meas tran done_end find v(done) at=3.25u
 let done_bit = done_end gt 0.5*vddl_end
 let pass_bit = done_bit * (pass_end gt 0.5*vddl_end)
 echo "pass = $&pass_bit"

@@ -18,8 +18,11 @@ def available_dbm(source_amplitude, resistance=Z0):
     return dbm(source_amplitude / 2, resistance)
 
 
-def p1db(pin_dbm, pout_dbm, reference_points=2):
-    """Input and output 1 dB compression points of a sweep with rising input; the gain of the first points is the reference."""
+def p1db(pin_dbm, pout_dbm, reference_points=2, max_step_db=1.5):
+    """Input and output 1 dB compression points of a sweep with rising input; the gain of the first points is the reference.
+
+    The sweep may skip levels well below compression, but the two levels around the compression point must lie
+    within max_step_db, so that the straight line between them holds."""
     pin = np.asarray(pin_dbm, dtype=float)
     pout = np.asarray(pout_dbm, dtype=float)
     if pin.shape != pout.shape or len(pin) <= reference_points:
@@ -34,6 +37,8 @@ def p1db(pin_dbm, pout_dbm, reference_points=2):
     if len(below) == 0:
         raise MeasureError(f"the sweep ends at {pin[-1]:.1f} dBm in before 1 dB of compression")
     index = below[0]
+    if pin[index] - pin[index - 1] > max_step_db:
+        raise MeasureError(f"the sweep steps {pin[index] - pin[index - 1]:.1f} dB across the compression point")
     drop_before = small_signal - gain[index - 1]
     drop_after = small_signal - gain[index]
     fraction = (1 - drop_before) / (drop_after - drop_before)

@@ -9,7 +9,9 @@ output can be read at the analog test pin.
 
 Both stages are npn13G2 common-emitter arrays under an sg13_hv common-gate cascode whose gate sits on vcc, so no
 HBT sees more than its breakdown. Bias comes from ballasted diode-and-follower HBT mirrors fed by a switched
-sg13_hv current DAC, and a mode-switched shunt at the inter-stage node holds the gain between modes.
+sg13_hv current DAC, and a mode-switched shunt at the inter-stage node holds the gain between modes. The two
+stages, with their cascodes, mirrors and sense replicas, are drawn in Magic and simulated as extracted; the other
+blocks are simulated from their schematics.
 
 ## Block diagram
 
@@ -34,8 +36,8 @@ Each logic output of ld_seq drives an sg13g2_buf_2 at transistor level before it
 |---|---|---|
 | rfin | RF in | 50 ohm source, DC-blocked inside |
 | rfout | RF out | 50 ohm load through the output match |
-| vcc | supply | RF supply, 1.9 to 2.1 V |
-| vddl | supply | logic supply, 1.08 to 1.32 V |
+| vcc | supply | RF supply, 1.9 to 2.1 V. With vcc up and vddl absent the part rests in low mode (both stages at their low-mode bias) |
+| vddl | supply | logic supply, 1.08 to 1.32 V, rising before or after vcc |
 | gnd | ground | one ground |
 | iref | analog in | 50 uA sourced into an sg13_hv NMOS diode |
 | mode | logic in, static | 1 selects high mode |
@@ -46,41 +48,70 @@ Each logic output of ld_seq drives an sg13g2_buf_2 at transistor level before it
 
 ## Results
 
-Every figure below comes from the schematic, simulated in ngspice on the kit's models with estimated wire loads.
-None comes from an extracted layout or from the model, which do not exist yet. Each was printed by the bench named
-beside it in one whole `signoff run signoff/ledge_drive.toml` (the one that `make test` runs), over the corners of the lock (tt, slow_hot,
-slow_cold, fast_cold) and ten mismatch samples of the self-test at tt. Where a row holds at several corners, the
-worst figure is given with its corner. `make test` leaves the full table in build/signoff/ledge_drive/spec/table.md.
+Both stages are simulated as drawn and extracted (capacitance only, from Magic, with the MOS fingers merged back
+into the schematic's devices), and every other block from its schematic, in ngspice on the kit's models. No figure
+comes from the model, which does not exist yet. Each was printed by the bench named beside it in one whole `make
+test` on a clean clone, over the corners of the lock (tt, slow_hot, slow_cold, fast_cold) and ten mismatch samples
+at tt. Where a row holds at several corners, the worst figure is given with its corner. `make test` leaves the full
+tables in build/signoff/NAME/spec/table.md, where the whole driver's rows read "on the schematic" because the
+blocks other than the stages stay schematics.
 
 | Row | Figure | Corner | Limit | Bench |
 |---|---|---|---|---|
-| gain_high_typ, gain_low_typ | 26.2 dB, 23.9 dB | tt | at least 18 dB | modestep |
-| gain_high, gain_low | 23.1 dB, 19.3 dB | slow_hot | at least 18 dB | modestep |
-| settle_to_high, settle_to_low | 34 ns, 37 ns | slow_cold, slow_hot | at most 200 ns | modestep |
-| s21_high, s21_low | 23.2 dB, 19.6 dB (26.3 dB, 24.1 dB at tt) | slow_hot | at least 18 dB | sp_high, sp_low |
-| s11_high, s11_low | -11.3 dB, -11.4 dB | fast_cold | at most -10 dB | sp_high, sp_low |
-| k_high, k_low | 123, 72 | fast_cold | above 1 | sp_high, sp_low |
-| delta_high, delta_low | 0.887, 0.888 | fast_cold, slow_hot | below 1 | sp_high, sp_low |
-| op1db_high, op1db_low | 11.2 dBm, 5.4 dBm | slow_hot | at least 10 and 2 dBm | p1db_high, p1db_low |
+| gain_high_typ, gain_low_typ | 26.1 dB, 23.9 dB | tt | at least 18 dB | modestep |
+| gain_high, gain_low | 23.6 dB, 19.9 dB | slow_hot | at least 18 dB | modestep |
+| settle_to_high, settle_to_low | 43 ns, 35 ns | slow_hot, tt | at most 200 ns | modestep |
+| s21_high, s21_low | 23.7 dB, 20.1 dB (26.1 dB, 24.2 dB at tt) | slow_hot | at least 18 dB | sp_high, sp_low |
+| s11_high, s11_low | -11.4 dB, -11.5 dB | fast_cold | at most -10 dB | sp_high, sp_low |
+| k_high, k_low | 145, 71 | fast_cold | above 1 | sp_high, sp_low |
+| delta_high, delta_low | 0.887, 0.897 | fast_cold, slow_hot | below 1 | sp_high, sp_low |
+| op1db_high, op1db_low | 11.4 dBm, 7.0 dBm | slow_hot | at least 10 and 2 dBm | p1db_high, p1db_low |
 | vce_high, vce_low | 1.30 V, 1.30 V | fast_cold | at most 1.5 V | p1db_high, p1db_low |
-| vds_high, vds_low | 1.57 V, 1.15 V | fast_cold | at most 3.6 V | p1db_high, p1db_low |
-| pdc_high, pdc_low | 122.8 mW, 49.8 mW | tt | at most 150 and 60 mW | power |
-| startup | 266 ns | slow_cold | at most 1000 ns | power |
-| bias_loops | 56.5 deg | tt | at least 45 deg | loops |
+| vds_high, vds_low | 1.57 V, 1.16 V | fast_cold | at most 3.6 V | p1db_high, p1db_low |
+| pdc_high, pdc_low | 123.7 mW, 50.3 mW | tt | at most 150 and 60 mW | power |
+| startup | 311 ns | slow_cold | at most 1000 ns | power |
+| bias_loops | 50.9 deg | fast_cold | at least 45 deg | loops |
+| loop_stage1, loop_stage2 | 55.6 deg, 51.4 deg | fast_cold | at least 45 deg | loop (ld_stage1, ld_stage2) |
 | selftest_typ, selftest | pass = 1 | every corner | pass = 1 | selftest |
 | selftest_mismatch | pass = 1 | ten samples at tt | pass = 1 | selftest |
 | selftest_iref_open | pass = 0 | every corner | pass = 0 | selftest_iref_open |
 | selftest_no_clock | done = 0 | every corner | done = 0 | selftest_no_clock |
-| mode_ratio_stage1, mode_ratio_stage2 | 2.491, 2.489 | slow_cold | 2.4 to 2.6 | power |
-| detector_error (stretch) | 0.26 dB | slow_cold | at most 2.5 dB | detector |
+| mode_ratio_stage1, mode_ratio_stage2 | 2.488, 2.482 | fast_cold | 2.4 to 2.6 | power |
+| mode_ratio_stage1_mismatch, mode_ratio_stage2_mismatch | 2.444 to 2.527, 2.473 to 2.530 | ten samples at tt | 2.4 to 2.6 | power |
+| powerup_low_mode | 20.1 to 20.4 mA | slow_hot, fast_cold | 15 to 25 mA | powerup |
+| powerup_vce | 1.5006 V, not met | fast_cold | at most 1.5 V | powerup |
+| powerup_selftest | pass = 1 | slow_hot, fast_cold | pass = 1 | powerup |
+| detector_error (stretch) | 0.29 dB | slow_hot | at most 2.5 dB | detector |
 
-The benches print more than their rows. Over the four corners the power bench reads stage 2 at 49.8 to 50.8 mA in
-high mode and 20.0 to 20.4 mA in low mode, and the DAC's legs keep at least 101 mV of Vsd above saturation (slow
-cold). The self-test's least window margin is 52 mV (fast cold). Both planted circuit faults, the level shifter's
-outputs swapped at the DAC and mode_eff stuck high, fail selftest_typ as they must.
+The benches print more than their rows. The power bench reads stage 2 at 49.8 to 50.9 mA in high mode and 20.1
+to 20.4 mA in low mode over the four corners, and the DAC's legs keep at least 100 mV of Vsd above saturation
+(slow cold). The self-test's least window margin is 57 mV at tt. With vcc up and vddl absent both stages sit at
+their low-mode bias. Both planted circuit faults, the level shifter's outputs swapped at the DAC and mode_eff
+stuck high, fail selftest_typ as they must, and the planted layout fault (one stage-1 array unit drawn without
+its ballast) fails the block's LVS.
 
-The rows of the model, the logic's bench and its flow are not built yet. They, and every other part of the
+powerup_vce is the one transistor row not met: the stage-1 follower reaches 1.5006 V at power-up (the design notes
+give the case). It, the rows of the model, the logic's bench and its flow, and every other part of the
 specification not built yet, are listed in signoff/pending, which CI prints before it runs.
+
+## Drawn core
+
+The two stages are drawn in Magic Tcl (layout/ld_stage1.tcl, layout/ld_stage2.tcl), from IHP's KLayout PCells
+made one at a time and wired by hand-placed straps. In each, the array units, the reference units and the replica
+units stand at one pitch and orientation in one row, the reference and replica units interleaved in mirrored
+pairs about the row's centre, with a dummy unit at each end. Each unit's ballast sits under its emitter, the
+cascode and its gate network lie along the array, and a substrate ring surrounds the block. Each block has its own
+configuration of kind analog.
+
+| Block | Size | Area | Wiring capacitance | DRC | LVS | Loop margin, extracted |
+|---|---|---|---|---|---|---|
+| ld_stage1 | 712 by 159 um | 113,545 um2 | 846 fF | no errors | match | 55.6 deg (fast cold, low mode) |
+| ld_stage2 | 669 by 111 um | 74,306 um2 | 2,185 fF | no errors | match | 51.4 deg (fast cold, low mode) |
+
+The pictures are generated by `make layout-plots` from the drawn GDS.
+
+![ld_stage1](doc/ld_stage1_layout.png)
+![ld_stage2](doc/ld_stage2_layout.png)
 
 ## Sign-off
 
@@ -95,11 +126,14 @@ Two commands do all the set-up on a fresh machine:
 
 - `make main` installs what the build uses, builds the netlists and the sequencer model, and runs the whole driver
   at the typical corner. It prints the gain in each mode (modestep) and the self-test result (selftest).
-- `make test` does the same set-up, runs `signoff run signoff/ledge_drive.toml` over every corner, sample and
-  planted fault, and then the project's own tests with pytest. CI runs it through .ci/run.
+- `make test` does the same set-up, draws the stages (`make layout`), runs `signoff run` on every configuration in
+  signoff/ (each drawn stage, then the whole driver) over every corner, sample and planted fault, and then the
+  project's own tests with pytest. CI runs it through .ci/run.
 
 A block bench in benches/blocks runs alone with `CELLS="ld_dac ld_level_shift" scripts/blocksim
-benches/blocks/dac.sp tt`, after `make netlists`.
+benches/blocks/dac.sp tt`, after `make netlists`. `make crossings` runs every block bench at the crossings of the
+ranges, outside CI, and `make layout-plots` remakes the layout pictures in doc/ (generated files) from the drawn
+stages.
 
 ## CPU time of the benches
 
@@ -122,12 +156,13 @@ eight runs sharing the machine's eight cores. That run took 24 minutes and 151 C
 | Folder | Contents |
 |---|---|
 | xschem/ | the leaf cells, one block a file, with the reason for each size beside the device |
+| layout/ | the Magic Tcl script of each drawn stage, the script that makes IHP's PCells for them, and the plot script |
 | spice/ | the top level (ld_core and ledge_drive) and the coil model |
 | rtl/ | the sequencer and its co-simulation wrapper |
-| benches/ | the decks that signoff runs; benches/blocks holds the block benches |
-| python/ | the measurements that ngspice cannot make by itself (fundamental by DFT, settling, P1dB, K, window margins, loop gain) |
-| signoff/ | the configuration, the locked limits and the pending list |
+| benches/ | the decks that signoff runs; benches/blocks holds the block benches, which scripts/blocksim and scripts/crossings run |
+| python/ | the measurements that ngspice cannot make by itself (fundamental by DFT, settling, P1dB, K, window margins, loop gain), and the merge of the extracted stages' MOS fingers |
+| signoff/ | the configurations (the whole driver, and each drawn stage), the locked limits and the pending list |
 | tests/ | pytest tests of the measurements, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | the design review and the design notes |
+| doc/ | the design review, the design notes and the layout pictures |
 
 All packages named by the specification are served on this machine, so none was replaced.
