@@ -207,10 +207,14 @@ Bench time
 The four RF transients took 136 of the 151 CPU minutes of the first whole run. They now start from the operating
 point at full supply. The power, powerup and self-test benches keep the supply ramps and the start-up.
 
-* **modestep** holds 150 ns in high mode, then 225 ns in low mode and 225 ns in high mode, which is 200 ns of
-  settling and the 40 cycles that read the final value. The co-simulated sequencer posts its outputs only after the
-  operating point, which it solves in low mode, so the first window opens with a change to high mode and must let
-  the gain settle. With the d_cosim model and its bridges in the deck, reltol 1e-4 rejects about two time points
+* **modestep** holds 100 ns in high mode, then 150 ns in low mode and 150 ns in high mode, which is 125 ns of
+  settling (twice the slowest seen, 56 ns at slow cold) and the 40 cycles that read the final value. A window that
+  has not settled fails the read window's check that its two halves agree within 0.05 dB. The co-simulated
+  sequencer posts its outputs only after the operating point, which it solves in low mode, so the first window
+  opens with a change to high mode and must let the gain settle. The table below was run with windows of 150, 225
+  and 225 ns. With the stages extracted, 100, 150 and 150 ns read gain_high_db 26.072 dB against 26.068 dB at tt
+  and 25.756 dB against 25.754 dB at slow cold, the same low-mode gain and settling within 1 ns. A run at tt took
+  5.4 CPU minutes, against 6.1 with a first window of 150 ns. With the d_cosim model and its bridges in the deck, reltol 1e-4 rejects about two time points
   in five. reltol 3e-4 and 1e-3 halve the run but move the gain by 0.06 to 0.18 dB, so modestep keeps 1e-4.
 * **p1db_high and p1db_low** keep their two reference levels, then step 1 dB every 20 ns from 3 dB under the
   lowest compression point of the corners to about 3 dB over the highest. Up to compression the output settles

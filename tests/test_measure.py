@@ -247,27 +247,6 @@ def test_modestep_missing_waveform_fails(tmp_path, monkeypatch):
     assert ld_post.main() == 1
 
 
-def test_compression_figures(tmp_path, capsys, monkeypatch):
-    step = 60e-9
-    pins = np.arange(-20.0, -3.0, 1.0)
-    t = uneven_time(step * len(pins))
-    index = np.minimum((t // step).astype(int), len(pins) - 1)
-    gain = np.where(pins <= -10, 20.0, 20.0 - 0.4 * (pins + 10))
-    source = 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (pins / 10))
-    out = np.sqrt(2 * 50 * 1e-3 * 10 ** ((pins + gain) / 10))
-    vce = 0.8 + 0.05 * index
-    write_table(tmp_path / "p1db.dat", {
-        "time": t, "src": source[index] * np.cos(2 * np.pi * F0 * t), "out": -out[index] * np.cos(2 * np.pi * F0 * t)})
-    write_table(tmp_path / "stress.dat", {"time": t, "vce_q1": vce, "vce_q2": vce - 0.1, "vds_m1": 2 * vce})
-    monkeypatch.setattr(sys, "argv", ["ld_post", "p1db", "--folder", str(tmp_path)])
-    assert ld_post.main() == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(figures["op1db_dbm"]) == pytest.approx(11.5, abs=0.05)
-    assert float(figures["ip1db_dbm"]) == pytest.approx(-7.5, abs=0.05)
-    assert float(figures["vce_peak_v"]) == pytest.approx(0.8 + 0.05 * 13)
-    assert float(figures["vds_peak_v"]) == pytest.approx(2 * (0.8 + 0.05 * 13))
-
-
 def compression_table(path, step, pins):
     t = uneven_time(step * len(pins))
     index = np.minimum((t // step).astype(int), len(pins) - 1)
@@ -278,6 +257,17 @@ def compression_table(path, step, pins):
     write_table(path / "p1db.dat", {
         "time": t, "src": source[index] * np.cos(2 * np.pi * F0 * t), "out": -out[index] * np.cos(2 * np.pi * F0 * t)})
     write_table(path / "stress.dat", {"time": t, "vce_q1": vce, "vce_q2": vce - 0.1, "vds_m1": 2 * vce})
+
+
+def test_compression_figures(tmp_path, capsys, monkeypatch):
+    compression_table(tmp_path, 60e-9, np.arange(-20.0, -3.0, 1.0))
+    monkeypatch.setattr(sys, "argv", ["ld_post", "p1db", "--folder", str(tmp_path)])
+    assert ld_post.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["op1db_dbm"]) == pytest.approx(11.5, abs=0.05)
+    assert float(figures["ip1db_dbm"]) == pytest.approx(-7.5, abs=0.05)
+    assert float(figures["vce_peak_v"]) == pytest.approx(0.8 + 0.05 * 13)
+    assert float(figures["vds_peak_v"]) == pytest.approx(2 * (0.8 + 0.05 * 13))
 
 
 def test_compression_of_short_steps_with_reference(tmp_path, capsys, monkeypatch):
