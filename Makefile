@@ -43,9 +43,12 @@ build/layout/%.gds: layout/%.tcl layout/pcells.py
 # schematic's instances, which keeps every capacitor and cuts the RF transients' time.
 merged: $(MERGED)
 
-build/merged/%.spice: build/layout/%.gds build/netlist/%.spice python/merge_fingers.py
-	@mkdir -p build/merged
-	signoff extract signoff/$*.toml $*
+# signoff extract reads the block's configuration, whose extracted key names the file made here, so Magic's own
+# extraction runs from a copy of it without that key.
+build/merged/%.spice: build/layout/%.gds build/netlist/%.spice python/merge_fingers.py signoff/%.toml
+	@mkdir -p build/merged build/extract
+	sed '/^extracted = /d' signoff/$*.toml > build/extract/$*.toml
+	signoff extract build/extract/$*.toml $*
 	$(PYTHON) python/merge_fingers.py build/netlist/$*.spice build/extracted/$*.spice $@
 
 # The pictures in doc/ are generated files; this target remakes them.

@@ -72,7 +72,8 @@ RF chain
        - 28.41 dB
 
   We tried all-rppd degeneration first (20.70 dB at slow hot) and dropped it, since stage 1 would have lost its
-  rsil. The rsil segment alone, with stage 1 unchanged, gave 19.83 dB at 330 ohm.
+  rsil. The rsil segment alone, with stage 1 unchanged, gave 19.83 dB at 330 ohm. With both stages drawn and
+  extracted, the whole run of ``make test`` reads 20.15 dB in low mode and 23.72 dB in high mode at slow hot.
 
 * **The stage-1 follower reaches 1.50 V of Vce at power-up (open).** In the powerup bench at fast cold, with vcc
   ramped over 100 ns before vddl, the follower's Vce peaks at 1.5006 V 150 ns into the run, while vb is still
