@@ -228,6 +228,12 @@ point at full supply. The power, powerup and self-test benches keep the supply r
   the same time points and figures within 1e-4 dB.
 * The self-test benches run on the 30 MHz clock, the fastest of the pins table, which shortens each run by a
   quarter and leaves each step the least time to settle.
+* **powerup** runs at reltol 1e-3, set by the option command ahead of tran (a second .option line after
+  signoff's own did not change the run). At fast cold it read the same stage currents (20.167 mA in stage 2 with
+  vcc alone), a peak Vce of 1.50059 V against 1.50036 V at 1e-4, and pass, in 2.2 CPU minutes against 6.6. The
+  same option made no difference to the time of the self-test, power and detector benches, whose steps are set by
+  the clock edges or the tone, so they keep 1e-4. Its rows run at fast cold, where the stress is highest. In the
+  whole run with slow hot as well, slow hot read 20.36 mA with vcc alone, 1.383 V of peak Vce and pass.
 
 The table compares the old and new decks on the same schematics, one run each (``signoff sim ... -j 1`` under
 ``/usr/bin/time``, on a loaded machine, so CPU times are good to about 20%). CPU is user plus sys in minutes.
