@@ -329,6 +329,23 @@ The table compares the old and new decks on the same schematics, one run each (`
 Every figure moved by less than 0.05 dB, settling did not move, and the peak voltages moved by less than 1 mV. The
 run peaks (vce_run_peak_v and vds_run_peak_*) cover a different sweep now and are not compared.
 
+CI's CPU time (open)
+--------------------
+
+CI must fit 100 CPU minutes. We recorded three attempts, each measured by ``time .ci/run`` on a clean clone with
+an empty HOME:
+
+* The shorter RF benches above, with the stages on their schematics, came to about 63 CPU minutes for the benches
+  (an estimate from single runs, not a whole run).
+* With both stages extracted finger by finger the first whole ``make test`` took 138 CPU minutes at eight runs at
+  a time. Merging the fingers, 150 ns mode windows and a first window of 100 ns, the power-up rows at two corners
+  and four runs at a time brought a clean-clone run to 107.7.
+* The powerup bench at reltol 1e-3 and at fast cold alone saves about 9 minutes, yet the next clean-clone run
+  took 116.5, since every bench ran about a fifth slower than in the run before it.
+
+The self-test benches (16 runs) and modestep (4 runs) take 55 of those minutes. Their time is set by the clock's
+edges and by the tone's 40 points a cycle at reltol 1e-4, which the gain needs. The item stands in signoff/pending.
+
 Crossings of the ranges
 -----------------------
 
