@@ -194,7 +194,7 @@ Four cases came from a review of the first whole circuit on its schematic. Each 
        sits at vcc while vddl is absent, and it turns on a pull-down on the latch's b node. The latch then settles
        with mode_hv low and mode_hv_b high, and both stages carry their low-mode bias.
      - Project bench powerup (vcc before vddl, then vddl before vcc) and its rows powerup_low_mode,
-       powerup_vce and powerup_selftest at every corner.
+       powerup_vce and powerup_selftest at fast cold.
    * - T2
      - Low-mode S21 at slow hot is 19.6 dB against 23.2 dB in high mode, and falls 4.1 dB from -20 to 85 C at
        typical. In low mode gm x Re is near 1.2, so the gain follows gm, and stage 1's rsil degeneration adds its
@@ -210,7 +210,8 @@ Four cases came from a review of the first whole circuit on its schematic. Each 
        looks at power-up.
      - Minor
      - The powerup bench prints the peak Vce of every npn13G2 kind from time zero, over both supply orders.
-     - Project row powerup_vce at every corner.
+     - Project row powerup_vce at fast cold, which the stage-1 follower misses by 0.6 mV at power-up. It stands
+       in signoff/pending, and the design notes give the case.
    * - T4
      - Over 30 fixed-seed samples at typical the least window margin was 9 mV (mean 38 mV, standard deviation
        12 mV). The low-mode drop has a standard deviation near 20 mV in stage 1 and 18 mV in stage 2 against a
