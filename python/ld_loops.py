@@ -3,8 +3,8 @@ import sys
 from pathlib import Path
 
 from ldmeas import MeasureError
-from ldmeas.loop import (Break, Sweep, instance_nodes, instance_paths, least_margin, logical_lines, measure_loops,
-                         subckt_ports, subckt_span)
+from ldmeas.loop import (Break, Sweep, instance_paths, least_margin, logical_lines, measure_loops, subckt_instances,
+                         subckt_ports)
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "ledge_drive.spice"
@@ -55,10 +55,7 @@ def required_file(variable):
 
 def core_cells(top):
     """The subcircuits that ld_core instantiates."""
-    lines = logical_lines(top)
-    start, end = subckt_span(lines, CORE)
-    return sorted({instance_nodes(line.split())[1].lower() for line in lines[start + 1:end]
-                   if line.split() and line.split()[0][0].lower() == "x"})
+    return sorted({model for _, model in subckt_instances(top, CORE)})
 
 
 def library_includes(netlist, top):

@@ -182,16 +182,21 @@ def insert_probe(netlist, loop, where):
     return "\n".join(lines) + "\n", Probe(loop, where.cell, head, forward, series, shunt, tuple(found))
 
 
-def instance_paths(netlist, parent, cell):
-    """Names of the instances of a cell inside a parent subcircuit."""
+def subckt_instances(netlist, parent):
+    """Name and subcircuit of every instance inside a parent subcircuit, in order."""
     lines = logical_lines(netlist)
     start, end = subckt_span(lines, parent)
     found = []
     for line in lines[start + 1:end]:
         words = line.split()
-        if words and words[0][0].lower() == "x" and instance_nodes(words)[1].lower() == cell.lower():
-            found.append(words[0].lower())
+        if words and words[0][0].lower() == "x":
+            found.append((words[0].lower(), instance_nodes(words)[1].lower()))
     return found
+
+
+def instance_paths(netlist, parent, cell):
+    """Names of the instances of a cell inside a parent subcircuit."""
+    return [name for name, model in subckt_instances(netlist, parent) if model == cell.lower()]
 
 
 # DECK
