@@ -86,52 +86,33 @@ wrdata power.dat mode i_stage1 i_stage2
 * transient. An operating point with the supplies held failed in some mismatch samples, so none is run.
 let vsd1 = v(vcc) - v(xdut.iref1)
 let vsd2 = v(vcc) - v(xdut.iref2)
-let margin_high = vector(10)
-let margin_low = vector(4)
-let excess = vsd1 - @n.xdut.xdac.xmp1a.nsg13_hv_pmos[vdss]
-meas tran excess_avg avg excess from=600n to=700n
-let margin_high[0] = excess_avg
-let excess = vsd1 - @n.xdut.xdac.xmp1b.nsg13_hv_pmos[vdss]
-meas tran excess_avg avg excess from=600n to=700n
-let margin_high[1] = excess_avg
-let excess = vsd1 - @n.xdut.xdac.xmp1c.nsg13_hv_pmos[vdss]
-meas tran excess_avg avg excess from=600n to=700n
-let margin_high[2] = excess_avg
-let excess = vsd1 - @n.xdut.xdac.xmp1d.nsg13_hv_pmos[vdss]
-meas tran excess_avg avg excess from=600n to=700n
-let margin_high[3] = excess_avg
-let excess = vsd1 - @n.xdut.xdac.xmp1e.nsg13_hv_pmos[vdss]
-meas tran excess_avg avg excess from=600n to=700n
-let margin_high[4] = excess_avg
-let excess = vsd2 - @n.xdut.xdac.xmp2a.nsg13_hv_pmos[vdss]
-meas tran excess_avg avg excess from=600n to=700n
-let margin_high[5] = excess_avg
-let excess = vsd2 - @n.xdut.xdac.xmp2b.nsg13_hv_pmos[vdss]
-meas tran excess_avg avg excess from=600n to=700n
-let margin_high[6] = excess_avg
-let excess = vsd2 - @n.xdut.xdac.xmp2c.nsg13_hv_pmos[vdss]
-meas tran excess_avg avg excess from=600n to=700n
-let margin_high[7] = excess_avg
-let excess = vsd2 - @n.xdut.xdac.xmp2d.nsg13_hv_pmos[vdss]
-meas tran excess_avg avg excess from=600n to=700n
-let margin_high[8] = excess_avg
-let excess = vsd2 - @n.xdut.xdac.xmp2e.nsg13_hv_pmos[vdss]
-meas tran excess_avg avg excess from=600n to=700n
-let margin_high[9] = excess_avg
-let excess = vsd1 - @n.xdut.xdac.xmp1a.nsg13_hv_pmos[vdss]
-meas tran excess_avg avg excess from=1200n to=1300n
-let margin_low[0] = excess_avg
-let excess = vsd1 - @n.xdut.xdac.xmp1b.nsg13_hv_pmos[vdss]
-meas tran excess_avg avg excess from=1200n to=1300n
-let margin_low[1] = excess_avg
-let excess = vsd2 - @n.xdut.xdac.xmp2a.nsg13_hv_pmos[vdss]
-meas tran excess_avg avg excess from=1200n to=1300n
-let margin_low[2] = excess_avg
-let excess = vsd2 - @n.xdut.xdac.xmp2b.nsg13_hv_pmos[vdss]
-meas tran excess_avg avg excess from=1200n to=1300n
-let margin_low[3] = excess_avg
-let least_high = 1e3*vecmin(margin_high)
-let least_low = 1e3*vecmin(margin_low)
+let leg1a = vsd1 - @n.xdut.xdac.xmp1a.nsg13_hv_pmos[vdss]
+let leg1b = vsd1 - @n.xdut.xdac.xmp1b.nsg13_hv_pmos[vdss]
+let leg1c = vsd1 - @n.xdut.xdac.xmp1c.nsg13_hv_pmos[vdss]
+let leg1d = vsd1 - @n.xdut.xdac.xmp1d.nsg13_hv_pmos[vdss]
+let leg1e = vsd1 - @n.xdut.xdac.xmp1e.nsg13_hv_pmos[vdss]
+let leg2a = vsd2 - @n.xdut.xdac.xmp2a.nsg13_hv_pmos[vdss]
+let leg2b = vsd2 - @n.xdut.xdac.xmp2b.nsg13_hv_pmos[vdss]
+let leg2c = vsd2 - @n.xdut.xdac.xmp2c.nsg13_hv_pmos[vdss]
+let leg2d = vsd2 - @n.xdut.xdac.xmp2d.nsg13_hv_pmos[vdss]
+let leg2e = vsd2 - @n.xdut.xdac.xmp2e.nsg13_hv_pmos[vdss]
+let least_high = 1
+foreach leg leg1a leg1b leg1c leg1d leg1e leg2a leg2b leg2c leg2d leg2e
+  meas tran excess avg $leg from=600n to=700n
+  if excess lt least_high
+    let least_high = excess
+  end
+end
+* The switched legs are off in low mode.
+let least_low = 1
+foreach leg leg1a leg1b leg2a leg2b
+  meas tran excess avg $leg from=1200n to=1300n
+  if excess lt least_low
+    let least_low = excess
+  end
+end
+let least_high = 1e3*least_high
+let least_low = 1e3*least_low
 echo "dac_margin_high_mv = $&least_high"
 echo "dac_margin_low_mv = $&least_low"
 .endc
