@@ -210,8 +210,8 @@ Four cases came from a review of the first whole circuit on its schematic. Each 
        looks at power-up.
      - Minor
      - The powerup bench prints the peak Vce of every npn13G2 kind from time zero, over both supply orders.
-     - Project row powerup_vce at fast cold, which the stage-1 follower misses by 0.6 mV at power-up. It stands
-       in signoff/pending, and the design notes give the case.
+     - Project row powerup_vce at fast cold. The stage-1 follower first missed it by 0.6 mV at power-up, and its
+       collector now sits on a divider as stage 2's does (design notes).
    * - T4
      - Over 30 fixed-seed samples at typical the least window margin was 9 mV (mean 38 mV, standard deviation
        12 mV). The low-mode drop has a standard deviation near 20 mV in stage 1 and 18 mV in stage 2 against a

@@ -13,6 +13,8 @@ set devices {
     s1_rb2:rppd:w=1u,l=20.5u
     s1_r4:rppd:w=0.5u,l=82.5u
     s1_r2:rppd:w=1u,l=4u
+    s1_r5:rppd:w=1u,l=11u
+    s1_r6:rppd:w=0.5u,l=32u
     s1_c1:cmim:w=50u,l=50u
     s1_c2:cmim:w=14u,l=14u
     s1_m1:nmosHV:w=54u,l=0.45u,ng=6
@@ -194,7 +196,7 @@ foreach xc $x_qf {
     r m2 [expr {$xc - 1.0}] [expr {$y_vb - 0.5}] [expr {$xc + 1.0}] 0.5
     v 2 3 [expr {$xc - 0.3}] [expr {$y_vb - 0.3}] [expr {$xc + 0.3}] [expr {$y_vb + 0.3}]
 }
-r m3 560 10.0 607 15.0
+r m3 560 10.0 620.5 15.0
 rail $y_iref1 538 593
 rail $y_vb 560 666
 
@@ -280,15 +282,27 @@ r m5 150.0 70.0 160.0 75.8
 v 1 4 151.0 74.6 159.0 75.2
 r via4 151.0 74.6 159.0 75.2
 
-# R2 from vcc down to g; vcc runs on Metal4 to the followers
+# R2 from vcc down to g; vcc runs on Metal4 to R5
 set y2 [expr {$y_m1 + 12.9}]
 res s1_r2 290.0 [expr {$y2 + 4.28}] 4.0 0.28
 r m1 289.7 [expr {$y_m1 + 11.0}] 291.3 [expr {$y2 - 0.1}]
 r m1 289.7 [expr {$y2 + 4.1}] 291.3 [expr {$y2 + 8.4}]
 v 1 4 290.2 [expr {$y2 + 7.6}] 290.8 [expr {$y2 + 8.2}]
-r m4 289.8 [expr {$y2 + 7.2}] 606.0 [expr {$y2 + 9.6}]
-r m4 604.0 11.0 606.0 [expr {$y2 + 9.6}]
-v 3 4 604.7 11.7 605.3 12.3
+r m4 289.8 [expr {$y2 + 7.2}] 615.0 [expr {$y2 + 9.6}]
+
+# FOLLOWER COLLECTOR DIVIDER
+# The followers' Metal3 plate is fc. R5 hangs from the vcc line down to it, and R6 stands up from it to the
+# ring's top side, as R4 does.
+set y5 [res s1_r5 613.5 [expr {$y2 + 4.28}] 11.0 0.28]
+r m1 613.2 [expr {$y2 + 4.1}] 614.8 [expr {$y2 + 9.3}]
+v 1 4 613.7 [expr {$y2 + 8.0}] 614.3 [expr {$y2 + 8.6}]
+r m1 613.2 11.5 614.8 [expr {$y5 + 0.18}]
+v 1 3 613.7 11.7 614.3 12.3
+set yb6 16.0
+place s1_r6 619.0 [expr {$yb6 + 0.28}]
+r m1 618.7 11.5 619.8 [expr {$yb6 + 0.3}]
+v 1 3 618.95 11.7 619.55 12.3
+r m1 618.7 [expr {$yb6 + 32.0 + 0.26}] 619.8 75.8
 
 # GUARD RING
 set rx1 -24.0

@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 700 330 0 1 {name=l26 lab=gnd}
 T {3.8 pF: gate at RF ground, 4 x Cgs} 770 275 0 0 0.2 0.2 {}
 T {MIRROR} 1360 -110 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 1400 0 0 0 {name=QF[1:0] Nx=10 model=npn13G2 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -30 0 1 {name=l27 lab=vcc}
+C {devices/lab_pin.sym} 1420 -30 0 1 {name=l27 lab=fc}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l28 lab=iref1}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l29 lab=vb}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l30 lab=gnd}
@@ -98,3 +98,11 @@ C {sg13g2_pr/rppd.sym} 1400 1050 0 0 {name=RB0 w=4u l=4.35u body=gnd model=rppd 
 C {devices/lab_pin.sym} 1400 1020 0 1 {name=l47 lab=vb}
 C {devices/lab_pin.sym} 1400 1080 0 1 {name=l48 lab=in}
 T {300 ohm base feed: 4 mV at 12 uA, base RC near 2 ns} 1470 1025 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 1200 0 0 {name=R5 w=1u l=11u body=gnd model=rppd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1400 1170 0 1 {name=l49 lab=vcc}
+C {devices/lab_pin.sym} 1400 1230 0 1 {name=l50 lab=fc}
+T {2.9 kohm with R6: fc near 0.85 vcc, so the follower keeps 0.6 V of Vce at slow cold and stays near 1.2 V through the fast cold start-up} 1470 1175 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 1350 0 0 {name=R6 w=0.5u l=32u body=gnd model=rppd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1400 1320 0 1 {name=l51 lab=fc}
+C {devices/lab_pin.sym} 1400 1380 0 1 {name=l52 lab=gnd}
+T {16.6 kohm, 97 uA at typical: about 1% of the stage current} 1470 1325 0 0 0.2 0.2 {}

@@ -101,7 +101,7 @@ foreach m 1 0
   end
   let vce_diode1 = vecmax((v(iref1) - v(xst1.m))*late)
   let vce_ref1 = vecmax((v(xst1.m) - v("xst1.eref[0]"))*late)
-  let vce_fol1 = vecmax((v(vcc) - v(xst1.vb))*late)
+  let vce_fol1 = vecmax((v(xst1.fc) - v(xst1.vb))*late)
   let vce_rep1 = vecmax((v(rep1) - v("xst1.erep[0]"))*late)
   let vce_diode2 = vecmax((v(iref2) - v(xst2.m))*late)
   let vce_ref2 = vecmax((v(xst2.m) - v("xst2.eref[0]"))*late)

@@ -4,7 +4,7 @@
 .save v(vcc) v(vddl)
 .save v(xdut.xcore.s1_out) v(xdut.xcore.xstage1.x) v(xdut.xcore.xstage1.e[0]) v(xdut.xcore.rep1)
 .save v(xdut.xcore.xstage1.erep[0]) v(xdut.xcore.xstage1.vb) v(xdut.xcore.iref1) v(xdut.xcore.xstage1.m)
-.save v(xdut.xcore.xstage1.eref[0])
+.save v(xdut.xcore.xstage1.eref[0]) v(xdut.xcore.xstage1.fc)
 .save v(xdut.xcore.s2_out) v(xdut.xcore.xstage2.x) v(xdut.xcore.xstage2.e[0]) v(xdut.xcore.rep2)
 .save v(xdut.xcore.xstage2.erep[0]) v(xdut.xcore.xstage2.vb) v(xdut.xcore.iref2) v(xdut.xcore.xstage2.m)
 .save v(xdut.xcore.xstage2.eref[0]) v(xdut.xcore.xstage2.fc)
@@ -12,7 +12,7 @@
 .control
 let vce_stage1 = v(xdut.xcore.xstage1.x) - v("xdut.xcore.xstage1.e[0]")
 let vce_replica1 = v(xdut.xcore.rep1) - v("xdut.xcore.xstage1.erep[0]")
-let vce_follower1 = v(vcc) - v(xdut.xcore.xstage1.vb)
+let vce_follower1 = v(xdut.xcore.xstage1.fc) - v(xdut.xcore.xstage1.vb)
 let vce_diode1_upper = v(xdut.xcore.iref1) - v(xdut.xcore.xstage1.m)
 let vce_diode1_lower = v(xdut.xcore.xstage1.m) - v("xdut.xcore.xstage1.eref[0]")
 let vds_cascode1 = v(xdut.xcore.s1_out) - v(xdut.xcore.xstage1.x)

@@ -90,9 +90,8 @@ their low-mode bias. Both planted circuit faults, the level shifter's outputs sw
 stuck high, fail selftest_typ as they must, and the planted layout fault (one stage-1 array unit drawn without
 its ballast) fails the block's LVS.
 
-powerup_vce, a project row, is the one row on the transistors not met: the stage-1 follower reaches 1.5006 V at
-power-up (the design notes give the case). It, the rows of the model, the logic's bench and its flow, and every
-other part of the specification not built yet, are listed in signoff/pending, which CI prints before it runs.
+Every row on the transistors is met. The rows of the model, the logic's bench and its flow, and every other part
+of the specification not built yet, are listed in signoff/pending, which CI prints before it runs.
 
 ## Drawn core
 
