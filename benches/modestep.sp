@@ -12,13 +12,13 @@ vvddl vddl 0 {vlogic}
 iiref 0 iref 50u
 
 * MODE WINDOWS
-* Settling takes 11 to 56 ns over the corners against the 200 ns allowed, so each window after a mode change
-* holds 125 ns, twice the slowest, and the 40 cycles that read the final value. A window that has not settled
-* fails the read window's own check that its two halves agree. The co-simulated logic posts its outputs only after
-* the operating point, which it solves in low mode, so the run opens with a change to high mode. 100 ns later
-* the gain reads within 0.005 dB of its value at the end of the run at tt and slow cold, so the first window is
-* that long.
-.param t_low=100n t_window=150n
+* Settling takes 11 to 43 ns over the corners with the stages extracted, against the 200 ns allowed, so each
+* window after a mode change holds 90 ns, twice the slowest, and the 40 cycles that read the final value. A window
+* that has not settled fails the read window's own check that its two halves agree. The co-simulated logic posts
+* its outputs only after the operating point, which it solves in low mode, so the run opens with a change to high
+* mode. 100 ns later the gain reads within 0.005 dB of its value at the end of the run at tt and slow cold, so the
+* first window is that long.
+.param t_low=100n t_window=110n
 .param t_high={t_low + t_window}
 .param t_stop={t_high + t_window}
 

@@ -30,7 +30,8 @@ xdut rfin rfout vcc vddl 0 iref mode test clk pass done atest ledge_drive
 * SOLVER
 * The figures here are bias levels, peak voltages and logic states, so the run takes a relative tolerance of
 * 1e-3. It is set by the option command ahead of tran, since a .option line after signoff's own did not change
-* the run.
+* the run. KLU halves the time again with the same figures.
+.option klu
 .save v(pass) v(done) l.xdut.xcore.xmatch_inter.xl1.l1#branch l.xdut.xcore.xmatch_out.xl1.l1#branch
 .control
 set stress_from = 0

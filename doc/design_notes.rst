@@ -75,11 +75,18 @@ RF chain
   rsil. The rsil segment alone, with stage 1 unchanged, gave 19.83 dB at 330 ohm. With both stages drawn and
   extracted, the whole run of ``make test`` reads 20.15 dB in low mode and 23.72 dB in high mode at slow hot.
 
-* **The stage-1 follower reaches 1.50 V of Vce at power-up (open).** In the powerup bench at fast cold, with vcc
-  ramped over 100 ns before vddl, the follower's Vce peaks at 1.5006 V 150 ns into the run, while vb is still
-  rising and the device carries almost no current. The schematic read 1.463 V, and extraction slows vb. Stage 2's
-  followers sit on a collector divider at 0.88 of vcc and peak at 1.29 V. The same divider in stage 1 means
-  redrawing it, so the project row powerup_vce stands in signoff/pending. This is the first attempt.
+* **The stage-1 follower reached 1.50 V of Vce at power-up.** In the powerup bench at fast cold, with vcc ramped
+  over 100 ns before vddl, the follower's Vce peaked at 1.5006 V 150 ns into the run, while vb was still rising
+  and the device carried almost no current. Its collector sat on vcc. It now sits on fc, a 2.9 kohm and 16.6 kohm
+  rppd divider (R5, R6) at about 0.85 of vcc, as stage 2's followers do, which costs about 0.1 mA. The powerup
+  bench now reads 1.18 V on the follower and 1.458 V at most on any npn13G2 (the stage-2 array). At slow cold the
+  follower keeps 0.59 V of Vce, and stage 1's loop margin fell by about 0.9 deg (54.5 deg at fast cold). The
+  stress probe of the follower reads from fc now, in the powerup, compression and block benches.
+* **The first divider sizes left the RF benches without an operating point.** With 3.0 and 17.1 kohm, the
+  operating point at full supply of p1db_high at slow hot and of modestep at tt did not converge (gmin and source
+  stepping both failed). Neighbouring sizes converged or failed with no pattern, and 2.9 and 16.6 kohm converge at
+  every corner of every RF bench. These benches start from the operating point with no nodeset, so a later change
+  may meet the same. In a scratch copy ``.option rshunt=1e12`` made the failing case converge.
 
 Sense, window and detector
 --------------------------
@@ -208,15 +215,18 @@ Bench time
 The four RF transients took 136 of the 151 CPU minutes of the first whole run. They now start from the operating
 point at full supply. The power, powerup and self-test benches keep the supply ramps and the start-up.
 
-* **modestep** holds 100 ns in high mode, then 150 ns in low mode and 150 ns in high mode, which is 125 ns of
-  settling (twice the slowest seen, 56 ns at slow cold) and the 40 cycles that read the final value. A window that
-  has not settled fails the read window's check that its two halves agree within 0.05 dB. The co-simulated
-  sequencer posts its outputs only after the operating point, which it solves in low mode, so the first window
-  opens with a change to high mode and must let the gain settle. The table below was run with windows of 150, 225
-  and 225 ns. With the stages extracted, 100, 150 and 150 ns read gain_high_db 26.072 dB against 26.068 dB at tt
-  and 25.756 dB against 25.754 dB at slow cold, the same low-mode gain and settling within 1 ns. A run at tt took
-  5.4 CPU minutes, against 6.1 with a first window of 150 ns. With the d_cosim model and its bridges in the deck, reltol 1e-4 rejects about two time points
-  in five. reltol 3e-4 and 1e-3 halve the run but move the gain by 0.06 to 0.18 dB, so modestep keeps 1e-4.
+* **modestep** holds 100 ns in high mode, then 110 ns in low mode and 110 ns in high mode, which is 90 ns of
+  settling (twice the slowest with the stages extracted, 43 ns at slow hot) and the 40 cycles that read the final
+  value. A window that has not settled fails the read window's check that its two halves agree within 0.05 dB. The
+  co-simulated sequencer posts its outputs only after the operating point, which it solves in low mode, so the
+  first window opens with a change to high mode and must let the gain settle. The table below was run with windows
+  of 150, 225 and 225 ns. With the stages extracted, 100, 150 and 150 ns read gain_high_db 26.072 dB against
+  26.068 dB at tt and 25.756 dB against 25.754 dB at slow cold, the same low-mode gain and settling within 1 ns.
+  From 150 to 110 ns the gains moved by at most 0.001 dB at tt and slow hot, settle_low_ns not at all and
+  settle_high_ns from 42.6 to 40.5 ns at slow hot, since the final value is read 40 ns earlier on the slow tail. A
+  run at tt takes 4.4 CPU minutes, against 5.4 with 150 ns windows and 6.1 with a first window of 150 ns. With the
+  d_cosim model and its bridges in the deck, reltol 1e-4 rejects about two time points in five. reltol 3e-4 and
+  1e-3 halve the run but move the gain by 0.06 to 0.18 dB, so modestep keeps 1e-4.
 * **p1db_high and p1db_low** keep their two reference levels, then step 1 dB every 20 ns from 3 dB under the
   lowest compression point of the corners to about 3 dB over the highest. Up to compression the output settles
   within 0.02 dB in 10 ns, and the last 20 cycles of a step are read. The fit fails if the two levels around the
@@ -226,6 +236,11 @@ point at full supply. The power, powerup and self-test benches keep the supply r
   the same bench at tt (``make detector-curve``), now with the stages extracted.
 * The three decks use KLU. Sparse kept a poor pivot order from the operating point at some corners, and both give
   the same time points and figures within 1e-4 dB.
+* **The self-test, power and powerup decks use KLU too.** At tt the self-test took 1.0 CPU minute against 2.1 and
+  the power bench 0.5 against 0.8, and at fast cold the powerup bench 1.0 against 2.2. The self-test's and the
+  powerup bench's figures and the power bench's currents and heads printed the same to the last digit
+  (window_margin_mv 57.024, pdc_high_mw 123.675, vce_peak_v 1.5006 before the collector divider). startup_ns read
+  256.0 against 256.3 ns.
 * The self-test benches run on the 30 MHz clock, the fastest of the pins table, which shortens each run by a
   quarter and leaves each step the least time to settle.
 * **powerup** runs at reltol 1e-3, set by the option command ahead of tran (a second .option line after

@@ -25,6 +25,9 @@ rload rfout 0 50
 
 xdut rfin rfout vcc vddl 0 iref mode test clk pass done atest ledge_drive
 
+* SOLVER
+* KLU takes half the time of Sparse here, with the same figures to the last printed digit.
+.option klu
 .tran 0.5n {t_stop} 0 2n
 .save v(vddl) v(pass) v(done) v(atest)
 .control
