@@ -344,10 +344,10 @@ The table compares the old and new decks on the same schematics, one run each (`
 Every figure moved by less than 0.05 dB, settling did not move, and the peak voltages moved by less than 1 mV. The
 run peaks (vce_run_peak_v and vds_run_peak_*) cover a different sweep now and are not compared.
 
-CI's CPU time (open)
---------------------
+CI's CPU time
+-------------
 
-CI must fit 100 CPU minutes. We recorded three attempts, each measured by ``time .ci/run`` on a clean clone with
+CI must fit 100 CPU minutes. We recorded four attempts, each measured by ``time .ci/run`` on a clean clone with
 an empty HOME:
 
 * The shorter RF benches above, with the stages on their schematics, came to about 63 CPU minutes for the benches
@@ -357,9 +357,12 @@ an empty HOME:
   and four runs at a time brought a clean-clone run to 107.7.
 * The powerup bench at reltol 1e-3 and at fast cold alone saves about 9 minutes, yet the next clean-clone run
   took 116.5, since every bench ran about a fifth slower than in the run before it.
+* KLU in the self-test, power and powerup decks, and mode windows of 110 ns in modestep, brought a clean-clone run
+  to 71.2 CPU minutes (21 minutes of wall time). The 24 self-test runs, which took about 40 CPU minutes, now take
+  about 15.
 
-The self-test benches (16 runs) and modestep (4 runs) take 55 of those minutes. Their time is set by the clock's
-edges and by the tone's 40 points a cycle at reltol 1e-4, which the gain needs. The item stands in signoff/pending.
+The README gives each bench's share. modestep, detector and the two compression benches are now 45 of the 71
+minutes.
 
 Crossings of the ranges
 -----------------------
