@@ -403,6 +403,9 @@ and 24.5 dB in high mode and 23.5, 27.1 and 21.8 dB in low mode, with S11 of -11
 Detector, mux, sequencer and window work at all three. At slow_passive_bcs with iref open only the reference check
 of step 0 fails, which is enough to make the self-test report a fail.
 
+After stage 1's collector divider we ran rf_chain again at the three crossings (``scripts/crossings --bench
+rf_chain``). All three work with the same S21 and currents, and the stage-1 follower keeps 0.67 to 0.97 V of Vce.
+
 Extraction
 ----------
 

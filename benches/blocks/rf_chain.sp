@@ -56,7 +56,7 @@ foreach m 1 0
   * The tone starts at 20 ns, so idle currents are read before it and the Vce peaks with it.
   save v(rfout) v(s1in) v(s2in) v(s1drain) v(s2drain) i(vic1) i(vic2) i(vrep1) i(vrep2) v(vcc)
   + v(iref1) v(iref2) v(rep1) v(rep2) v(xst1.x) v(xst2.x) v(xst1.m) v(xst2.m) v(xst1.vb) v(xst2.vb)
-  + v(xst1.eref[0]) v(xst2.eref[0]) v(xst1.erep[0]) v(xst2.erep[0]) v(xst2.fc)
+  + v(xst1.eref[0]) v(xst2.eref[0]) v(xst1.erep[0]) v(xst2.erep[0]) v(xst1.fc) v(xst2.fc)
   + "xst1.e[0]" "xst1.e[1]" "xst1.e[2]" "xst1.e[3]" "xst1.e[4]" "xst1.e[5]" "xst1.e[6]" "xst1.e[7]" "xst1.e[8]"
   + "xst2.e[0]" "xst2.e[1]" "xst2.e[2]" "xst2.e[3]" "xst2.e[4]" "xst2.e[5]" "xst2.e[6]" "xst2.e[7]" "xst2.e[8]" "xst2.e[9]"
   + "xst2.e[10]" "xst2.e[11]" "xst2.e[12]" "xst2.e[13]" "xst2.e[14]" "xst2.e[15]" "xst2.e[16]" "xst2.e[17]" "xst2.e[18]" "xst2.e[19]"
@@ -111,8 +111,12 @@ foreach m 1 0
   let vds_cas2 = vecmax((v(s2drain) - v(xst2.x))*late)
   echo "vce_peak_array1_$md = $&vce_arr1"
   echo "vce_peak_array2_$md = $&vce_arr2"
-  echo "vce_peak_mirror1_$md = $&vce_diode1 $&vce_ref1 $&vce_fol1"
-  echo "vce_peak_mirror2_$md = $&vce_diode2 $&vce_ref2 $&vce_fol2"
+  echo "vce_peak_diode1_$md = $&vce_diode1"
+  echo "vce_peak_reference1_$md = $&vce_ref1"
+  echo "vce_peak_follower1_$md = $&vce_fol1"
+  echo "vce_peak_diode2_$md = $&vce_diode2"
+  echo "vce_peak_reference2_$md = $&vce_ref2"
+  echo "vce_peak_follower2_$md = $&vce_fol2"
   echo "vce_peak_replica1_$md = $&vce_rep1"
   echo "vce_peak_replica2_$md = $&vce_rep2"
   echo "vds_peak_cascode1_$md = $&vds_cas1"
