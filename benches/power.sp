@@ -20,7 +20,7 @@ rload rfout 0 50
 xdut rfin rfout vcc vddl 0 iref atest mode_d mode_d ref_d sel_d sel_d en_d low_ok high_ok ld_core
 
 * SOLVER
-* KLU takes half the time of Sparse here, with the same figures to the last printed digit.
+* KLU takes about 0.6 of Sparse's time here, with the same currents, heads and margins to the last printed digit.
 .option klu
 .tran 0.2n 1300n 0 1n
 .save v(vcc) v(vddl) v(mode_d) i(vvcc) i(vvddl) v(xdut.iref1) v(xdut.iref2)

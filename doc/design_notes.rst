@@ -76,12 +76,13 @@ RF chain
   extracted, the whole run of ``make test`` reads 20.15 dB in low mode and 23.72 dB in high mode at slow hot.
 
 * **The stage-1 follower reached 1.50 V of Vce at power-up.** In the powerup bench at fast cold, with vcc ramped
-  over 100 ns before vddl, the follower's Vce peaked at 1.5006 V 150 ns into the run, while vb was still rising
-  and the device carried almost no current. Its collector sat on vcc. It now sits on fc, a 2.9 kohm and 16.6 kohm
-  rppd divider (R5, R6) at about 0.85 of vcc, as stage 2's followers do, which costs about 0.1 mA. The powerup
-  bench now reads 1.18 V on the follower and 1.458 V at most on any npn13G2 (the stage-2 array). At slow cold the
-  follower keeps 0.59 V of Vce, and stage 1's loop margin fell by about 0.9 deg (54.5 deg at fast cold). The
-  stress probe of the follower reads from fc now, in the powerup, compression and block benches.
+  over 100 ns before vddl, the follower's Vce peaked at 1.5006 V 150 ns into the run, while vb was still rising and
+  the device carried almost no current. Its collector sat on vcc. It now sits on fc, a 2.9 kohm and 16.6 kohm rppd
+  divider (R5, R6) at about 0.85 of vcc, as stage 2's followers do, which costs about 0.1 mA. The powerup bench
+  (``signoff sim`` at fast cold, stages extracted) now reads 1.18 V on the follower and 1.458 V at most on any
+  npn13G2 (the stage-2 array). At slow cold the follower keeps 0.59 V of Vce, and stage 1's loop margin fell by
+  about 0.9 deg (54.5 deg at fast cold). The stress probe of the follower reads from fc now, in the powerup,
+  compression and block benches.
 * **The first divider sizes left the RF benches without an operating point.** With 3.0 and 17.1 kohm, the
   operating point at full supply of p1db_high at slow hot and of modestep at tt did not converge (gmin and source
   stepping both failed). Neighbouring sizes converged or failed with no pattern, and 2.9 and 16.6 kohm converge at
@@ -236,11 +237,12 @@ point at full supply. The power, powerup and self-test benches keep the supply r
   the same bench at tt (``make detector-curve``), now with the stages extracted.
 * The three decks use KLU. Sparse kept a poor pivot order from the operating point at some corners, and both give
   the same time points and figures within 1e-4 dB.
-* **The self-test, power and powerup decks use KLU too.** At tt the self-test took 1.0 CPU minute against 2.1 and
-  the power bench 0.5 against 0.8, and at fast cold the powerup bench 1.0 against 2.2. The self-test's and the
-  powerup bench's figures and the power bench's currents and heads printed the same to the last digit
-  (window_margin_mv 57.024, pdc_high_mw 123.675, vce_peak_v 1.5006 before the collector divider). startup_ns read
-  256.0 against 256.3 ns.
+* **The self-test, power and powerup decks use KLU too.** In single ``signoff sim`` runs with the stages
+  extracted, at tt the self-test took 1.0 CPU minute against 2.1 and the power bench 0.5 against 0.8, and at fast
+  cold the powerup bench 1.0 against 2.2. Every figure of the self-test, and the power bench's currents, heads and
+  DAC margins, printed the same to the last digit (window_margin_mv 57.024, pdc_high_mw 123.675), and startup_ns
+  read 256.0 against 256.3 ns. We compared the powerup bench's stage currents, peak Vce and pass only, which also
+  printed the same (vce_peak_v 1.5006 before the collector divider).
 * The self-test benches run on the 30 MHz clock, the fastest of the pins table, which shortens each run by a
   quarter and leaves each step the least time to settle.
 * **powerup** runs at reltol 1e-3, set by the option command ahead of tran (a second .option line after
