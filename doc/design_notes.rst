@@ -192,6 +192,11 @@ Sequencer
   also gates every output directly, so the outputs idle correctly without a clock.
 * **Synthesis merged the mode_sense flops into the mode_eff flops,** even with keep attributes, which would undo
   the separate sense-mode output. The mode_sense flops hold inverted values.
+* **Step 0 lasted 15 clocks, the others 16.** The sequencer's own bench (``signoff sim signoff/ledge_drive.toml
+  logic``) counts the clocks that each step's outputs hold, and found step 0 one short. The wait counter ran from
+  the first clock after release, while the step's outputs only showed one clock later, since they reset to idle.
+  The counter now starts once amux_en is up. Every step holds 16 clocks, and done comes one clock later, on the
+  83rd rising edge after test, 2.77 us at 30 MHz. The self-test benches read it 180 ns after that.
 
 Benches
 -------

@@ -60,6 +60,7 @@ module ld_seq (
   logic       sample;
   logic       all_ok;
   logic       all_ok_next;
+  logic       en_q;
 
   assign sample      = (step != STEP_DONE) && (wait_count == 4'd15);
   assign step_next   = sample ? step + 3'd1 : step;
@@ -73,7 +74,8 @@ module ld_seq (
     end else begin
       step   <= step_next;
       all_ok <= all_ok_next;
-      if (step != STEP_DONE) wait_count <= wait_count + 4'd1;
+      // The count starts once step 0 shows, so that it lasts 16 clocks as the others do.
+      if (en_q && step != STEP_DONE) wait_count <= wait_count + 4'd1;
     end
   end
 
@@ -89,7 +91,6 @@ module ld_seq (
   logic       high_next;
   logic       ref_q;
   logic [1:0] sel_q;
-  logic       en_q;
   logic       pass_q;
   logic       done_q;
 
