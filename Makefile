@@ -16,9 +16,9 @@ MERGED := $(LAYOUTS:build/layout/%.gds=build/merged/%.spice)
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all netlists cosim layout merged layout-plots deps main test pytest detector-curve crossings clean
+.PHONY: all netlists cosim flow layout merged layout-plots deps main test pytest detector-curve crossings clean
 
-all: netlists cosim layout merged
+all: netlists cosim flow layout merged
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -67,6 +67,12 @@ $(COSIM): rtl/ld_seq.sv rtl/ld_seq_cosim.sv
 	rm -f build/cosim/.so
 	cd build/cosim && ngspice vlnggen -- --top-module ld_seq_cosim ../../rtl/ld_seq.sv ../../rtl/ld_seq_cosim.sv
 	mv build/cosim/.so $@
+
+# SEQUENCER FLOW
+# The stock OpenROAD flow from RTL to GDS under build/flow, then its figures. The flow's own make decides what to
+# redo.
+flow:
+	flow/run
 
 # SET-UP AND RUNS
 deps:
