@@ -160,9 +160,17 @@ alone, with short ngspice runs on the kit's models.
      - No step expects a reading outside the window, so a stuck decode that feeds both mode registers, or a stuck
        low_ok or high_ok, goes unseen.
      - Minor
-     - Open. Separate decodes for the two mode registers, and two cross steps (bias high with sense low must read
-       too large, bias low with sense high too small).
-     - Planned with the logic's own bench, listed in signoff/pending.
+     - None. Each of these faults lies in the self-test's own path and leaves normal operation as it is, since
+       mode_eff follows the pin through the output gate while test is low. A part with one of them is a good
+       part, and the self-test reports the bias it reads truly. A bad part passes only with a second, independent
+       fault in the bias chain, and the tester also reads the supply current in each mode with the mode pin. The
+       cross steps do not serve. Bias high with sense low puts 2.5 times the drop, 0.75 V, across the load. The
+       window input would then sit near 0.33 V at vddl 1.08 V, where the replica saturates, below the
+       comparators' 0.69 V input floor, so that step's reading is not defined. The other cross step reads a
+       0.12 V drop and would test low_ok alone. Separate decodes in the RTL are merged by synthesis, as the
+       mode_sense flops were before they held inverted values.
+     - The logic bench's case "both mode lines stuck at 0" shows the blind spot (pass 1), and its cases with
+       low_ok or high_ok stuck at 0, a stuck mode_eff and a stuck mode_sense each fail.
 
 The reviewers found sound: both stuck levels of mode_eff and of mode_sense fail step 1 or step 3 at every corner,
 swapping mode_eff and mode_sense is harmless because they carry the same value in every state, an inverted
