@@ -228,10 +228,11 @@ stages.
 ## CPU time of the benches
 
 CPU time of one run at each corner in a whole `make test` on a clean clone, with both stages extracted, one ngspice
-thread a run and four runs at a time (`JOBS`, at most four, or the machine's cores if fewer). The whole of
-`.ci/run` took 21 minutes and 71.2 CPU minutes (user plus sys of `time .ci/run`, empty HOME), against the 100 CPU
-minutes that CI must fit. Earlier clean-clone runs of nearly the same decks varied by a tenth from run to run on
-this machine.
+thread a run and four runs at a time (`JOBS`, at most four, or the machine's cores if fewer). The table comes from
+the run before the sequencer's flow and bench were added, when the whole of `.ci/run` took 21 minutes and 71.2 CPU
+minutes (user plus sys of `time .ci/run`, empty HOME). The last clean-clone run, with the flow and the logic
+bench, took 19 minutes and 64.7 CPU minutes (63.8 user, 0.9 sys), against the 100 CPU minutes that CI must fit.
+Clean-clone runs of nearly the same decks have varied by a tenth from run to run on this machine.
 
 | Bench | CPU of one run | Runs | CPU in all | What it simulates |
 |---|---|---|---|---|
@@ -246,7 +247,7 @@ this machine.
 | sp_high, sp_low | 0.1 min | 4 each | 1.0 min | analog core, S-parameters from 0.1 to 10 GHz |
 | ld_stage1, ld_stage2 | 1.5 min each | 1 each | 3 min | DRC, LVS, extraction, the stage's loop at four corners, and the layout fault |
 | flow | 1.2 min | 1 | 1.2 min | the sequencer from RTL to routed GDS at two corners, run by the build; the bench then finds it up to date |
-| logic | 0.1 min | 1 and 1 for the fault | 0.2 min | the sequencer's bench and reset test in Icarus, on the RTL and the routed netlist |
+| logic | 0.1 min, 1.3 min for the fault | 1 and 1 for the fault | 1.4 min | the sequencer's bench and reset test in Icarus, on the RTL and the routed netlist; the fault's copy reruns the flow on its patched RTL |
 
 The figures come from the run folders' times in that run, so each is good to about 10%. The rest, about 2 CPU
 minutes, is the build (netlists, the Verilator model, the layouts and their extraction), the packages'
