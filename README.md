@@ -247,7 +247,7 @@ Clean-clone runs of nearly the same decks have varied by a tenth from run to run
 | sp_high, sp_low | 0.1 min | 4 each | 1.0 min | analog core, S-parameters from 0.1 to 10 GHz |
 | ld_stage1, ld_stage2 | 1.5 min each | 1 each | 3 min | DRC, LVS, extraction, the stage's loop at four corners, and the layout fault |
 | flow | 1.2 min | 1 | 1.2 min | the sequencer from RTL to routed GDS at two corners, run by the build; the bench then finds it up to date |
-| logic | 0.1 min, 1.3 min for the fault | 1 and 1 for the fault | 1.4 min | the sequencer's bench and reset test in Icarus, on the RTL and the routed netlist; the fault's copy reruns the flow on its patched RTL |
+| logic | 0.1 min, about 1 min for the fault (64 s of wall time) | 1 and 1 for the fault | about 1.1 min | the sequencer's bench and reset test in Icarus, on the RTL and the routed netlist; the fault's copy reruns the flow on its patched RTL |
 
 The figures come from the run folders' times in that run, so each is good to about 10%. The rest, about 2 CPU
 minutes, is the build (netlists, the Verilator model, the layouts and their extraction), the packages'
