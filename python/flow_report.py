@@ -4,6 +4,8 @@ import re
 import sys
 from pathlib import Path
 
+from ldmeas import MeasureError
+
 # Each corner's worst slacks come from flow/final_report.tcl, which adds them to the final metrics.
 RUN = "ihp-sg13g2/ld_seq/base"
 CORNERS = ("slow", "fast")
@@ -11,16 +13,12 @@ CORNERS = ("slow", "fast")
 SLACK_TOLERANCE = 1e-3
 
 
-class FlowReportError(Exception):
-    """A report that is missing or cannot give a trustworthy figure."""
-
-
 # READING
 def read_text(path):
     try:
         return Path(path).read_text()
     except OSError as err:
-        raise FlowReportError(f"{path}: {err.strerror}") from None
+        raise MeasureError(f"{path}: {err.strerror}") from None
 
 
 def reject_constant(name):
@@ -31,27 +29,27 @@ def read_metrics(path):
     try:
         metrics = json.loads(read_text(path), parse_constant=reject_constant)
     except json.JSONDecodeError as err:
-        raise FlowReportError(f"{path}: line {err.lineno}: {err.msg}") from None
+        raise MeasureError(f"{path}: line {err.lineno}: {err.msg}") from None
     except ValueError as err:
-        raise FlowReportError(f"{path}: {err}") from None
+        raise MeasureError(f"{path}: {err}") from None
     if not isinstance(metrics, dict):
-        raise FlowReportError(f"{path}: not a table of metrics")
+        raise MeasureError(f"{path}: not a table of metrics")
     return metrics
 
 
 def metric(metrics, key, path):
     if key not in metrics:
-        raise FlowReportError(f"{path}: no {key}")
+        raise MeasureError(f"{path}: no {key}")
     value = metrics[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise FlowReportError(f"{path}: {key} is {value!r}, not a number")
+        raise MeasureError(f"{path}: {key} is {value!r}, not a number")
     return float(value)
 
 
 def count(metrics, key, path):
     value = metric(metrics, key, path)
     if value < 0 or value != int(value):
-        raise FlowReportError(f"{path}: {key} is {value!r}, not a count")
+        raise MeasureError(f"{path}: {key} is {value!r}, not a count")
     return int(value)
 
 
@@ -63,13 +61,13 @@ def clock_period(path):
         for match in [re.search(r"-period\s+(\S+)", line)]
     ]
     if len(periods) != 1:
-        raise FlowReportError(f"{path}: {len(periods)} clocks with a period, expected one")
+        raise MeasureError(f"{path}: {len(periods)} clocks with a period, expected one")
     try:
         period = float(periods[0])
     except ValueError:
-        raise FlowReportError(f"{path}: clock period {periods[0]!r} is not a number") from None
+        raise MeasureError(f"{path}: clock period {periods[0]!r} is not a number") from None
     if not 0 < period < math.inf:
-        raise FlowReportError(f"{path}: clock period {period} is not positive")
+        raise MeasureError(f"{path}: clock period {period} is not positive")
     return period
 
 
@@ -87,13 +85,13 @@ def read_figures(final_json, route_json, final_sdc):
             slack = metric(final, key, final_json)
             # A slack longer than the period is in another unit, or no path was timed.
             if abs(slack) > period:
-                raise FlowReportError(f"{final_json}: {key} = {slack} is beyond the {period} ns period")
+                raise MeasureError(f"{final_json}: {key} = {slack} is beyond the {period} ns period")
             figures[f"{check}_slack_{corner}_ns"] = slack
     for check in ("setup", "hold"):
         worse = min(figures[f"{check}_slack_{corner}_ns"] for corner in CORNERS)
         overall = metric(final, f"finish__timing__{check}__ws", final_json)
         if abs(worse - overall) > SLACK_TOLERANCE:
-            raise FlowReportError(f"{final_json}: worst {check} slack {overall} is not the worse corner's {worse}")
+            raise MeasureError(f"{final_json}: worst {check} slack {overall} is not the worse corner's {worse}")
 
     figures["route_violations"] = count(route, "detailedroute__route__drc_errors", route_json)
     figures["area_um2"] = metric(final, "finish__design__instance__area__stdcell", final_json)
@@ -119,7 +117,7 @@ def main(argv):
             work / "logs" / RUN / "5_2_route.json",
             work / "results" / RUN / "6_final.sdc",
         )
-    except FlowReportError as err:
+    except MeasureError as err:
         print(f"flow_report: {err}", file=sys.stderr)
         return 1
     for name, value in figures.items():

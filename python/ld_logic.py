@@ -55,7 +55,6 @@ def main():
     # The flow is incremental and runs under a lock, so this brings the netlist up to date with the RTL and waits
     # for a flow that another bench started.
     run([ROOT / "flow" / "run"], work / "flow.log")
-    totals = {"failures": 0, "reset_unknowns": 0}
     figures = {}
     for design, sources in DESIGNS.items():
         image = compile_bench(f"bench_{design}", [MODEL, *sources, BENCH], work)
@@ -64,7 +63,6 @@ def main():
             raise MeasureError(f"the {design} bench made no checks")
         figures[f"failures_{design}"] = counts["failures"]
         figures[f"checks_{design}"] = counts["checks"]
-        totals["failures"] += counts["failures"]
 
         image = compile_bench(f"reset_{design}", [*sources, RESET_BENCH], work)
         unknowns = 0
@@ -75,9 +73,10 @@ def main():
                 print(f"{design} reset, {what}: {count} unknown output bits")
             unknowns += count
         figures[f"reset_unknowns_{design}"] = unknowns
-        totals["reset_unknowns"] += unknowns
 
-    for name, value in {**figures, **totals}.items():
+    for name in ("failures", "reset_unknowns"):
+        figures[name] = sum(figures[f"{name}_{design}"] for design in DESIGNS)
+    for name, value in figures.items():
         print(f"{name} = {value}")
 
 

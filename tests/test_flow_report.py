@@ -8,7 +8,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 import flow_report  # noqa: E402
-from flow_report import FlowReportError, read_figures  # noqa: E402
+from flow_report import read_figures  # noqa: E402
+from ldmeas import MeasureError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 REPORT = CASES / "flow_6_report.json"
@@ -57,7 +58,7 @@ def test_route_violations_are_the_final_count(tmp_path):
 
 # FAILURES
 def test_slack_in_ps_fails():
-    with pytest.raises(FlowReportError, match="beyond the 33.333 ns period"):
+    with pytest.raises(MeasureError, match="beyond the 33.333 ns period"):
         read_figures(CASES / "flow_6_report_ps.json", ROUTE, SDC)
 
 
@@ -65,12 +66,12 @@ def test_slack_in_ps_fails():
 def test_missing_file_fails(tmp_path, missing):
     paths = {"report": REPORT, "route": ROUTE, "sdc": SDC}
     paths[missing] = tmp_path / "absent"
-    with pytest.raises(FlowReportError, match="absent"):
+    with pytest.raises(MeasureError, match="absent"):
         read_figures(paths["report"], paths["route"], paths["sdc"])
 
 
 def test_garbled_line_fails():
-    with pytest.raises(FlowReportError, match="line 8"):
+    with pytest.raises(MeasureError, match="line 8"):
         read_figures(CASES / "flow_6_report_garbled.json", ROUTE, SDC)
 
 
@@ -84,33 +85,33 @@ def test_garbled_line_fails():
     ],
 )
 def test_missing_or_unreadable_figure_fails(tmp_path, key, value):
-    with pytest.raises(FlowReportError, match=key):
+    with pytest.raises(MeasureError, match=key):
         read_figures(with_key(tmp_path, REPORT, key, value), ROUTE, SDC)
 
 
 def test_not_a_number_fails(tmp_path):
     report = tmp_path / "report.json"
     report.write_text(REPORT.read_text().replace("0.299624", "NaN"))
-    with pytest.raises(FlowReportError, match="NaN"):
+    with pytest.raises(MeasureError, match="NaN"):
         read_figures(report, ROUTE, SDC)
 
 
 def test_fractional_violation_count_fails(tmp_path):
     route = with_key(tmp_path, ROUTE, "detailedroute__route__drc_errors", 2.5)
-    with pytest.raises(FlowReportError, match="not a count"):
+    with pytest.raises(MeasureError, match="not a count"):
         read_figures(REPORT, route, SDC)
 
 
 def test_corner_slacks_from_another_run_fail(tmp_path):
     report = with_key(tmp_path, REPORT, "finish__timing__setup__ws", 17.2)
-    with pytest.raises(FlowReportError, match="worse corner"):
+    with pytest.raises(MeasureError, match="worse corner"):
         read_figures(report, ROUTE, SDC)
 
 
 def test_sdc_without_a_clock_fails(tmp_path):
     sdc = tmp_path / "final.sdc"
     sdc.write_text("current_design ld_seq\n")
-    with pytest.raises(FlowReportError, match="0 clocks"):
+    with pytest.raises(MeasureError, match="0 clocks"):
         read_figures(REPORT, ROUTE, sdc)
 
 

@@ -57,12 +57,16 @@ module ld_seq_tb;
   int failures = 0;
   int checks = 0;
 
-  task automatic expect_bit(input string what, input logic got, input logic want);
+  task automatic check(input bit ok, input string failure);
     checks++;
-    if (got !== want) begin
+    if (!ok) begin
       failures++;
-      $display("FAIL %s: got %b, want %b at %0t", what, got, want, $time);
+      $display("FAIL %s", failure);
     end
+  endtask
+
+  task automatic expect_bit(input string what, input logic got, input logic want);
+    check(got === want, $sformatf("%s: got %b, want %b at %0t", what, got, want, $time));
   endtask
 
   // STEP TABLE
@@ -106,34 +110,19 @@ module ld_seq_tb;
           if (now === last) begin
             run_length++;
           end else begin
-            if (step >= 0) begin
-              checks++;
-              if (run_length != STEP_CLOCKS) begin
-                failures++;
-                $display("FAIL %s: step %0d held %0d clocks, want %0d", name, step, run_length,
-                         STEP_CLOCKS);
-              end
-            end
+            if (step >= 0)
+              check(run_length == STEP_CLOCKS, $sformatf("%s: step %0d held %0d clocks, want %0d",
+                                                         name, step, run_length, STEP_CLOCKS));
             step++;
             step_now = step;
             run_length = 1;
-            checks++;
-            if (now !== step_outputs(step, mode)) begin
-              failures++;
-              $display("FAIL %s: step %0d outputs %b, want %b", name, step, now,
-                       step_outputs(step, mode));
-            end
+            check(now === step_outputs(step, mode), $sformatf("%s: step %0d outputs %b, want %b",
+                                                              name, step, now, step_outputs(step, mode)));
             last = now;
           end
         end
       end
-      if (check_steps) begin
-        checks++;
-        if (step != 5) begin
-          failures++;
-          $display("FAIL %s: reached step %0d, want 5", name, step);
-        end
-      end
+      if (check_steps) check(step == 5, $sformatf("%s: reached step %0d, want 5", name, step));
       repeat (4) @(negedge clk);
     end
     step_now = -1;
@@ -180,8 +169,6 @@ module ld_seq_tb;
   endtask
 
   initial begin
-    void'($value$plusargs("period_ns=%f", period));
-
     // PASS-THROUGH WITHOUT A CLOCK
     // Outside test mode mode_eff and mode_sense follow the pin with no clock edge.
     #1;
