@@ -230,8 +230,9 @@ stages.
 CPU time of one run at each corner in a whole `make test` on a clean clone, with both stages extracted, one ngspice
 thread a run and four runs at a time (`JOBS`, at most four, or the machine's cores if fewer). The table comes from
 the run before the sequencer's flow and bench were added, when the whole of `.ci/run` took 21 minutes and 71.2 CPU
-minutes (user plus sys of `time .ci/run`, empty HOME). The last clean-clone run, with the flow and the logic
-bench, took 19 minutes and 64.7 CPU minutes (63.8 user, 0.9 sys), against the 100 CPU minutes that CI must fit.
+minutes (user plus sys of `time .ci/run`, empty HOME). Two clean-clone runs with the flow and the logic
+bench took 19 minutes and 64.7 CPU minutes (63.8 user, 0.9 sys), then 22 minutes and 78.5 CPU minutes (77.4
+user, 1.1 sys) with every figure the same, against the 100 CPU minutes that CI must fit.
 Clean-clone runs of nearly the same decks have varied by a tenth from run to run on this machine. The flow and
 logic rows were timed alone: the flow in one run from clean (74 s of user plus sys), the logic bench with `time`,
 and its fault's copy from the 64 s of wall time that its run took.
