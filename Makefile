@@ -16,7 +16,7 @@ MERGED := $(LAYOUTS:build/layout/%.gds=build/merged/%.spice)
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all netlists cosim flow layout merged layout-plots deps main test pytest detector-curve crossings clean
+.PHONY: all netlists cosim flow layout merged layout-plots plots model-params deps main test pytest detector-curve crossings clean
 
 all: netlists cosim flow layout merged
 
@@ -58,6 +58,14 @@ layout-plots: $(LAYOUTS)
 	  klayout -zz -r layout/plot.py -rd gds=$$gds -rd png=doc/$${cell}_layout.png || exit 1; \
 	done
 
+# The datasheet's plots in doc/ are generated files. This target remakes them from the signoff sim runs at tt that
+# each script names, and does not run them. CI makes no plots, so matplotlib is installed here only.
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-doc.txt
+	$(PYTHON) python/plots/sparams.py
+	$(PYTHON) python/plots/detector.py
+	$(PYTHON) python/plots/compression.py
+
 # SEQUENCER MODEL
 cosim: $(COSIM)
 
@@ -73,6 +81,12 @@ $(COSIM): rtl/ld_seq.sv rtl/ld_seq_cosim.sv
 # redo.
 flow:
 	flow/run
+
+# MODEL PARAMETERS
+# model/ld_model_params.sv is a generated file: the model bench's fit at the typical corner, copied for users.
+model-params: deps all
+	signoff sim $(CONFIG) model --corner tt -j 1
+	cp build/signoff/ledge_drive.sim.model/spec/model/tt/ld_model_params.sv model/ld_model_params.sv
 
 # SET-UP AND RUNS
 deps:

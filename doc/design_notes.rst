@@ -437,3 +437,82 @@ Extraction
   on Metal5, with RB1 and C2 beside the row, at about 35 fF.
 * **Magic's extraction hung while the guard ring was not tied to gnd.** The ring is now strapped to the ground
   rail in both stages.
+
+Model bench
+-----------
+
+The model bench (python/ld_model.py) runs the analog core with both stages extracted under a 1.95 GHz tone that
+starts at once and rises dB-linearly for 185 ns, one run a mode. It reads every cycle after the first 10 ns, fits
+Rapp's AM-AM and Saleh's AM-PM curves to the readings, and runs the fitted model in Icarus.
+
+* **KLU found no operating point in some corners.** With the stage supplies split for the efficiency readings,
+  the operating point at full supply failed in low mode at tt and in high mode at slow_hot, and a 1 Tohm shunt at
+  every node mended one case and broke the other. A 0 V probe in series with vcc also stopped it converging, so
+  each stage has a supply source of its own. With the planted DAC fault, every KLU setting we tried failed at
+  slow_hot, while ngspice's default solver found the point in every case we tried. The bench now solves the operating
+  point with the default solver, hands it to KLU through .nodeset, and falls back to KLU alone under three settings
+  only where the operating point fails. The transient itself stays on KLU, which is several times faster.
+* **The first cycles read 0.06 dB more gain at fast_cold,** enough to fail the P1dB code's check on its reference
+  points. The tone held its first level for 10 ns and then ramped, and the output still showed the held level for
+  a cycle or two after the input began to rise. The tone now ramps from the start, and the first 10 ns, while the
+  matches ring up, are not read.
+* **Ramp against stepped sweep.** The ramp and the p1db benches' stepped sweep (1 dB steps of 20 ns) were run on
+  the same tree (``signoff sim ... model --corner tt,slow_hot,slow_cold,fast_cold`` and ``signoff sim ...
+  p1db_high p1db_low --corner slow_hot,fast_cold``, plus p1db_high at tt). Both are transistor figures with the
+  stages extracted.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Mode, corner
+       - Output P1dB, ramp
+       - Output P1dB, stepped
+       - Difference
+     * - high, tt
+       - 12.40 dBm
+       - 12.32 dBm
+       - 0.08 dB
+     * - high, slow_hot
+       - 11.44 dBm
+       - 11.40 dBm
+       - 0.04 dB
+     * - high, fast_cold
+       - 12.73 dBm
+       - 12.68 dBm
+       - 0.05 dB
+     * - low, slow_hot
+       - 7.34 dBm
+       - 6.97 dBm
+       - 0.38 dB
+     * - low, fast_cold
+       - 7.05 dBm
+       - 6.74 dBm
+       - 0.31 dB
+
+  High mode agrees within 0.1 dB. Low mode does not. Its compression is soft, about 0.13 dB of gain a dB of input
+  near P1dB, and stage 2's DC current rises by a third over the ramp. Within each 20 ns step the gain still falls
+  by 0.03 to 0.09 dB as the bias settles, and the ramp, which rises 0.13 dB a ns, reads about 0.06 dB less
+  compression than the steps at -11 dBm in. That small lag moves P1dB by tenths of a dB. The p1db_low bench at tt did
+  not reach its operating point, so tt is missing from the table. The low-mode agreement stays open in
+  signoff/pending. A slower ramp would need more than the 200 ns the bench may spend, and the stepped sweep is not
+  settled either, so the static P1dB may lie below both.
+* **The fault that moves the model's figure.** We looked for a slip that lowers the model's high-mode P1dB at
+  slow_hot below 10 dBm, where the good part reads 11.44 dBm, one run each at slow_hot:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Slip
+       - Output P1dB, high mode, slow_hot
+     * - one of stage 2's switched DAC legs wired to iref1
+       - 10.39 dBm
+     * - the output match's shunt coil at 1.79 nH instead of 2.79 nH
+       - 10.49 dBm
+     * - the output match's series capacitor 36.1 um wide instead of 46.1 um
+       - 11.76 dBm
+     * - the DAC's PMOS diode MPREF at 6000 um instead of 3000 um
+       - 7.03 dBm
+
+  The last halves every leg's current, so stage 2 runs near 26 mA in high mode, and it is the planted fault
+  (tests/faults/ld_dac_wide_reference.patch). With it the low-mode ramp compresses by only 0.4 dB, so that mode's
+  figures are not printed and its rows fail as not measured, while the high-mode figures are still judged.

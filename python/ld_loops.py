@@ -1,16 +1,9 @@
-import os
 import sys
-from pathlib import Path
 
+from ld_deck import CORE, TOP, library_includes, required_file, show, top_text
 from ldmeas import MeasureError
-from ldmeas.loop import (Break, Sweep, instance_paths, least_margin, logical_lines, measure_loops, subckt_instances,
-                         subckt_ports)
-
-ROOT = Path(__file__).resolve().parents[1]
-TOP = ROOT / "spice" / "ledge_drive.spice"
-COIL = ROOT / "spice" / "ld_coil.spice"
-SCHEMATICS = ROOT / "build" / "netlist"
-CORE = "ld_core"
+from ldmeas.loop import Break, Sweep, least_margin, measure_loops
+from ldmeas.spice import instance_paths
 
 # LOOPS
 # Each stage's mirror loop is cut between its head and the followers' bases. The followers are the npn13G2 devices
@@ -39,43 +32,6 @@ CIRCUIT = [
 ]
 
 
-def show(name, value):
-    print(f"{name} = {value:.9g}")
-
-
-def required_file(variable):
-    value = os.environ.get(variable)
-    if not value:
-        raise MeasureError(f"${variable} is not set")
-    path = Path(value)
-    if not path.exists():
-        raise MeasureError(f"${variable}: {path}: no such file or folder")
-    return path
-
-
-def core_cells(top):
-    """The subcircuits that ld_core instantiates."""
-    return sorted({model for _, model in subckt_instances(top, CORE)})
-
-
-def library_includes(netlist, top):
-    """What ld_core takes from outside the netlist: the coil model, the kit's standard cells, and the schematic of every
-    block that the netlist does not define. A drawn block's own configuration gives only that block, extracted, so the
-    rest of the core comes from build/netlist as its environment."""
-    stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    libraries = {"ld_coil": COIL, "sg13g2_buf_2": stdcells}
-    defined, includes = subckt_ports(logical_lines(netlist)), []
-    # The matches take ld_coil, one level down.
-    for cell in [*core_cells(top), "ld_coil"]:
-        if cell in defined:
-            continue
-        library = libraries.get(cell, SCHEMATICS / f"{cell}.spice")
-        if not library.is_file():
-            raise MeasureError(f"{library}: no such file")
-        includes.append(f".include {library}")
-    return includes
-
-
 def chosen_breaks(names):
     """The loops named on the command line, or every loop."""
     unknown = [name for name in names if name not in BREAKS]
@@ -101,9 +57,7 @@ def main(names):
         header = required_file("SIGNOFF_HEADER")
         netlist = required_file("SIGNOFF_NETLIST").read_text()
         folder = required_file("SIGNOFF_DIR")
-        if not TOP.is_file():
-            raise MeasureError(f"{TOP}: no such file")
-        top = TOP.read_text()
+        top = top_text()
         before = [f".include {header}"]
         circuit = [*library_includes(netlist, top), f".include {TOP}", *CIRCUIT]
         results, heads, notes = measure_loops(folder, netlist, breaks, core_paths(top, breaks), MODES, SWEEP, before, circuit,

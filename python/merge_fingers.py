@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from ldmeas import MeasureError
-from ldmeas.loop import logical_lines
+from ldmeas.spice import logical_lines
 
 # Usage: python3 python/merge_fingers.py SCHEMATIC EXTRACTED OUT
 #

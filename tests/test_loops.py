@@ -6,10 +6,11 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
+import ld_deck  # noqa: E402
 import ld_loops  # noqa: E402
 from ldmeas import MeasureError  # noqa: E402
-from ldmeas.loop import (Break, Sweep, insert_probe, least_margin, margins, measure_loops, read_loop,  # noqa: E402
-                         run_ngspice, tian_loop_gain)
+from ldmeas.loop import Break, Sweep, insert_probe, least_margin, margins, measure_loops, read_loop, tian_loop_gain  # noqa: E402
+from ldmeas.spice import run_ngspice  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 TWO_POLE = CASES / "loop_two_pole.spice"
@@ -252,16 +253,14 @@ def test_one_loop_is_chosen():
     assert list(ld_loops.chosen_breaks([])) == ["stage1", "stage2"]
 
 
-def test_blocks_missing_from_the_netlist_come_from_their_schematics(tmp_path, monkeypatch):
-    monkeypatch.setattr(ld_loops, "SCHEMATICS", tmp_path)
+def test_blocks_missing_from_the_netlist_come_from_their_schematics(tmp_path):
     (tmp_path / "ld_dac.spice").write_text(".subckt ld_dac a b vcc gnd\n.ends\n")
-    includes = ld_loops.library_includes(".subckt ld_stage1 a b vcc gnd\n.ends\n", CORE_TOP)
+    includes = ld_deck.library_includes(".subckt ld_stage1 a b vcc gnd\n.ends\n", CORE_TOP, tmp_path)
     assert f".include {tmp_path / 'ld_dac.spice'}" in includes
     assert not any("ld_stage1" in line for line in includes)
-    assert f".include {ld_loops.COIL}" in includes
+    assert f".include {ld_deck.COIL}" in includes
 
 
-def test_missing_schematic_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(ld_loops, "SCHEMATICS", tmp_path)
+def test_missing_schematic_fails(tmp_path):
     with pytest.raises(MeasureError):
-        ld_loops.library_includes(".subckt ld_stage1 a b vcc gnd\n.ends\n", CORE_TOP)
+        ld_deck.library_includes(".subckt ld_stage1 a b vcc gnd\n.ends\n", CORE_TOP, tmp_path)

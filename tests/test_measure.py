@@ -309,6 +309,39 @@ def test_sp_figures(tmp_path, capsys, monkeypatch):
     assert float(figures["delta_max"]) == pytest.approx(delta[0], rel=1e-5)
 
 
+def sp_tables_with_s22(path, band_s22, wide_s22, drop=None):
+    for name, frequency, s22 in (("sp_band.dat", np.linspace(1.9e9, 2.0e9, 11), band_s22),
+                                 ("sp_wide.dat", np.geomspace(1e8, 1e10, 9), wide_s22)):
+        count = len(frequency)
+        columns = {
+            "frequency": frequency, "s11r": np.full(count, 0.2), "s11i": np.zeros(count),
+            "s12r": np.full(count, 0.01), "s12i": np.zeros(count),
+            "s21r": np.full(count, -10.0), "s21i": np.zeros(count),
+            "s22r": s22.real, "s22i": s22.imag}
+        columns.pop(drop, None)
+        write_table(path / name, columns)
+
+
+def test_sp_s22_at_f0_and_worst_in_band(tmp_path, capsys, monkeypatch):
+    band = np.full(11, 0.4 + 0j)
+    band[5] = -0.3 + 0.4j
+    band[9] = 0.8j
+    # The wide sweep's larger S22 lies outside the band and must not be read.
+    wide = np.full(9, 0.95 + 0j)
+    sp_tables_with_s22(tmp_path, band, wide)
+    monkeypatch.setattr(sys, "argv", ["ld_post", "sp", "--folder", str(tmp_path)])
+    assert ld_post.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["s22_db"]) == pytest.approx(20 * np.log10(0.5), abs=1e-6)
+    assert float(figures["s22_max_db"]) == pytest.approx(20 * np.log10(0.8), abs=1e-6)
+
+
+def test_sp_without_s22_fails(tmp_path, monkeypatch):
+    sp_tables_with_s22(tmp_path, np.full(11, 0.4 + 0j), np.full(9, 0.4 + 0j), drop="s22i")
+    monkeypatch.setattr(sys, "argv", ["ld_post", "sp", "--folder", str(tmp_path)])
+    assert ld_post.main() == 1
+
+
 def selftest_table(path, drops, drop_columns=True):
     t = np.arange(0, 4000e-9, 1e-9)
     vddl = np.full(len(t), 1.2)

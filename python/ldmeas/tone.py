@@ -19,6 +19,18 @@ def phasor(t, v, f0, t0, cycles, per_cycle=SAMPLES_PER_CYCLE):
     return 2.0 / count * np.sum(samples * np.exp(-2j * np.pi * f0 * grid))
 
 
+def cycle_mean(t, v, f0, t0, cycles, per_cycle=SAMPLES_PER_CYCLE):
+    """Mean of v over whole cycles from t0, which is its DC part."""
+    t, v = clean(t, v)
+    if cycles < 1 or int(cycles) != cycles:
+        raise MeasureError(f"{cycles} is not a whole number of cycles")
+    count = int(cycles) * per_cycle
+    grid = t0 + (np.arange(count) + 0.5) / (per_cycle * f0)
+    if t0 < t[0] or t0 + cycles / f0 > t[-1] * (1 + 1e-12):
+        raise MeasureError(f"window {t0:.4g} s + {cycles} cycles lies outside the waveform ({t[0]:.4g} to {t[-1]:.4g} s)")
+    return float(np.mean(np.interp(grid, t, v)))
+
+
 def cycle_amplitudes(t, v, f0, t0, t1, per_cycle=SAMPLES_PER_CYCLE):
     """The fundamental's amplitude over each whole cycle from t0 to t1; returns the end time of each cycle and its amplitude."""
     cycles = int(np.floor((t1 - t0) * f0 + 1e-9))

@@ -2,8 +2,8 @@
 
 Ledge-drive is a two-stage class-A transmit driver for 1.95 GHz on IHP SG13G2. It takes a tone from a 50 ohm
 source and drives an external power amplifier, a 50 ohm load, with an output 1 dB compression point of at least
-10 dBm. A static mode pin scales the bias of both stages by 2.5, which lowers P1dB by about 6 dB and saves most of
-the current at back-off. In test mode a sequencer steps through both modes, reads each stage's bias on a window
+10 dBm. A static mode pin scales the bias of both stages by 2.5, which lowers the output P1dB by 4 to 6 dB and saves most
+of the current at back-off. In test mode a sequencer steps through both modes, reads each stage's bias on a window
 comparator and reports pass or fail, so a production tester needs no RF source. An HBT envelope detector on the
 output can be read at the analog test pin.
 
@@ -83,6 +83,10 @@ blocks other than the stages stay schematics.
 | powerup_vce | 1.458 V | fast_cold | at most 1.5 V | powerup |
 | powerup_selftest | pass = 1 | fast_cold | pass = 1 | powerup |
 | detector_error (stretch) | 0.29 dB | slow_hot | at most 2.5 dB | detector |
+| model_p1db_high, model_p1db_low | 0.21 dB, 0.22 dB | fast_cold | at most 0.5 dB | model |
+| model_op1db_high | 11.45 dBm | slow_hot | at least 10 dBm | model |
+| efficiency_high, efficiency_low | 0%, 0% (Etot 13.7%, 9.2%) | tt | at most 5% | model |
+| aclr (stretch) | -40.7 dBc | slow_hot | at most -38 dBc | model |
 | logic_bench | 0 failures of 510 checks, on the RTL and on the routed netlist | none | 0 | logic |
 | logic_reset | 0 unknown output bits | none | 0 | logic |
 | setup_slow, hold_slow | 19.06 ns, 0.303 ns | the flow's slow corner | at least 0 | flow |
@@ -96,8 +100,10 @@ their low-mode bias. Both planted circuit faults, the level shifter's outputs sw
 stuck high, fail selftest_typ as they must, and the planted layout fault (one stage-1 array unit drawn without
 its ballast) fails the block's LVS.
 
-Every row on the transistors, of the sequencer's bench and of its flow is met. The rows of the model, and every
-other part of the specification not built yet, are listed in signoff/pending, which CI prints before it runs.
+Every row of the lock and of the project is met. The model bench's ramp reads the low mode's P1dB 0.3 to 0.4 dB
+above the stepped p1db_low bench, where the two should agree within 0.1 dB; this stands in signoff/pending, which
+CI prints before it runs. The datasheet (doc/datasheet.rst) gives the results per mode and corner, the model,
+the efficiency and the production self-test.
 
 ## Drawn core
 
@@ -223,7 +229,9 @@ Two commands do all the set-up on a fresh machine:
 A block bench in benches/blocks runs alone with `CELLS="ld_dac ld_level_shift" scripts/blocksim
 benches/blocks/dac.sp tt`, after `make netlists`. `make crossings` runs every block bench at the crossings of the
 ranges, outside CI, and `make layout-plots` remakes the layout pictures in doc/ (generated files) from the drawn
-stages.
+stages. `make model-params` runs the model bench at tt and copies its fit to model/ld_model_params.sv, and `make
+plots` remakes the datasheet's plots from the `signoff sim` runs that each script names (matplotlib, from
+requirements-doc.txt, is installed for it only).
 
 ## CPU time of the benches
 
@@ -264,12 +272,12 @@ installation and pytest.
 | layout/ | the Magic Tcl script of each drawn stage, the script that makes IHP's PCells for them, and the plot script |
 | spice/ | the top level (ld_core and ledge_drive) and the coil model |
 | rtl/ | the sequencer and its co-simulation wrapper |
-| model/ | the real-number model of the bias and self-test path |
+| model/ | the real-number model of the whole driver: the bias and self-test path, the RF path's AM-AM and AM-PM, the top level with the sequencer's RTL, and the typical corner's fitted parameters (a generated file) |
 | flow/ | the sequencer's OpenROAD flow: configuration, constraints, hooks and the script that runs it |
 | benches/ | the decks that signoff runs; benches/blocks holds the block benches, which scripts/blocksim and scripts/crossings run |
-| python/ | the measurements that ngspice cannot make by itself (fundamental by DFT, settling, P1dB, K, window margins, loop gain), the merge of the extracted stages' MOS fingers, the sequencer bench's runner and the flow's report reader |
+| python/ | the measurements that ngspice cannot make by itself (fundamental by DFT, settling, P1dB, K, window margins, loop gain), the merge of the extracted stages' MOS fingers, the sequencer bench's runner, the flow's report reader, the model bench (ramp, fit, ACLR) and the datasheet's plot scripts (python/plots) |
 | signoff/ | the configurations (the whole driver, and each drawn stage), the locked limits and the pending list |
 | tests/ | pytest tests of the measurements and readers, the sequencer's benches in tests/logic, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | the design review, the design notes and the layout pictures |
+| doc/ | the datasheet, the design review, the design notes, the layout pictures and the datasheet's plots |
 
 All packages named by the specification are served on this machine, so none was replaced.
