@@ -20,8 +20,8 @@ REFERENCE_CYCLES = 10
 
 # RAMPED TONE
 # The tone starts at once and rises dB-linearly for 185 ns. The first 10 ns, while the matches ring up, are not read.
-# Each mode's readings start 12 dB under the lowest input compression of the corners and end 4 dB over the highest,
-# so every corner compresses by 3 dB or more within them.
+# Each mode's readings start 12 dB or more under the lowest input compression of the corners and end 2 dB or more
+# over the highest, so the reference is small-signal and the compression point lies inside at every corner.
 T_RAMP = 185e-9
 T_SETTLE = 10e-9
 MODES = {
@@ -249,7 +249,7 @@ def write_envelope(path, samples):
 def read_envelope(path, count):
     try:
         data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
+    except (OSError, ValueError) as error:
         raise MeasureError(f"{path}: {error}") from None
     if data.shape != (count, 2):
         raise MeasureError(f"{path}: {data.shape[0]} samples of {data.shape[1]} columns where {count} of 2 were sent")
@@ -278,6 +278,8 @@ def efficiency(readings, pin_1db):
     """Each stage's efficiency and stage 2's gain at the compression point, and the total from the cascade formula
     against the output power over both stages' DC power. Stage 1 ends, and stage 2 begins, at stage 1's output."""
     at = {name: float(np.interp(pin_1db, readings["pin_dbm"], values)) for name, values in readings.items()}
+    if min(at["p_out1_w"], at["p_in2_w"], at["pdc1_w"], at["pdc2_w"], at["pdc_all_w"]) <= 0:
+        raise MeasureError("a stage's RF or DC power at P1dB is not positive, so the probes read a wrong sign")
     pout = 1e-3 * 10 ** (at["pout_dbm"] / 10)
     e1 = at["p_out1_w"] / at["pdc1_w"]
     e2 = pout / at["pdc2_w"]

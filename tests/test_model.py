@@ -124,6 +124,13 @@ def test_efficiency_tells_the_stages_apart():
     assert other["e1_pct"] == pytest.approx(one["e1_pct"] / 5)
 
 
+def test_efficiency_with_a_reversed_probe_fails():
+    readings = readings_with()
+    readings["p_out1_w"] = -readings["p_out1_w"]
+    with pytest.raises(MeasureError):
+        ld_model.efficiency(readings, -14.0)
+
+
 # CORE WITH PROBES
 TOP = """.subckt ld_core rfin rfout vcc vddl gnd iref atest
 + mode_eff_d mode_sense_d check_ref_d sel0_d sel1_d en_d low_ok high_ok
@@ -164,9 +171,10 @@ def test_envelope_round_trip(tmp_path):
     assert np.allclose(ld_model.read_envelope(tmp_path / "env.txt", 3), samples)
 
 
-@pytest.mark.parametrize("text", ["0.1 0.2\n0.3 0.4\n", "0.1 0.2\n0.3 x\n0.5 0.6\n", "0.1\n0.2\n0.3\n"])
-def test_envelope_cut_short_or_garbled_fails(tmp_path, text):
-    (tmp_path / "env.txt").write_text(text)
+@pytest.mark.parametrize("text", ["0.1 0.2\n0.3 0.4\n", "0.1 0.2\n0.3 x\n0.5 0.6\n", "0.1\n0.2\n0.3\n", None])
+def test_envelope_missing_cut_short_or_garbled_fails(tmp_path, text):
+    if text is not None:
+        (tmp_path / "env.txt").write_text(text)
     with pytest.raises(MeasureError):
         ld_model.read_envelope(tmp_path / "env.txt", 3)
 

@@ -239,14 +239,17 @@ CPU time of one run at each corner in a whole `make test` on a clean clone, with
 thread a run and four runs at a time (`JOBS`, at most four, or the machine's cores if fewer). The table comes from
 the run before the sequencer's flow and bench were added, when the whole of `.ci/run` took 21 minutes and 71.2 CPU
 minutes (user plus sys of `time .ci/run`, empty HOME). Two clean-clone runs with the flow and the logic
-bench took 19 minutes and 64.7 CPU minutes (63.8 user, 0.9 sys), then 22 minutes and 78.5 CPU minutes (77.4
-user, 1.1 sys) with every figure the same, against the 100 CPU minutes that CI must fit.
+bench took 19 minutes and 64.7 CPU minutes, then 22 minutes and 78.5 CPU minutes. The first clean-clone run with
+the model bench and its fault took 28 minutes and 94.6 CPU minutes (93.5 user, 1.2 sys), against the 100 CPU minutes
+that CI must fit, and ended in SIGNOFF PASS for all three configurations. The model row was timed from its runs
+outside `make test`, four at a time.
 Clean-clone runs of nearly the same decks have varied by a tenth from run to run on this machine. The flow and
 logic rows were timed alone: the flow in one run from clean (74 s of user plus sys), the logic bench with `time`,
 and its fault's copy from the 64 s of wall time that its run took.
 
 | Bench | CPU of one run | Runs | CPU in all | What it simulates |
 |---|---|---|---|---|
+| model | 2.9 to 3.8 min | 4 and 1 for the fault | about 17 min | analog core on split stage supplies, an operating point and then a 185 ns ramped tone in each mode, then the fit, the model's sweeps and its ACLR run in Icarus |
 | modestep | 4.4 to 5.5 min | 4 | 19.2 min | whole IP with its logic, 320 ns of a 1.95 GHz tone at 40 points a cycle, mode high, low, high |
 | detector | 3.1 to 3.6 min | 4 | 13.3 min | analog core with the static mode level, 480 ns of 19 tone levels |
 | p1db_high, p1db_low | 2.3 to 3.4 min | 2 each | 11.3 min | analog core with the static mode level, two reference levels and 1 dB steps of 20 ns |
