@@ -4,8 +4,9 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
 CONFIG := signoff/ledge_drive.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# Four runs at once at most: on more cores the runs slow each other and cost more CPU time in all.
-JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+# Six runs at once at most: on more cores the runs slow each other and cost more CPU time in all, and at four the
+# whole run came within two minutes of its 30 minutes of wall time.
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 export PDK_ROOT
 
 CELLS := $(basename $(notdir $(wildcard xschem/ld_*.sch)))
@@ -16,7 +17,7 @@ MERGED := $(LAYOUTS:build/layout/%.gds=build/merged/%.spice)
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all netlists cosim flow layout merged layout-plots plots model-params deps main test pytest detector-curve crossings clean
+.PHONY: all netlists cosim flow layout merged layout-plots plots model-params deps main test pytest detector-curve crossings convergence clean
 
 all: netlists cosim flow layout merged
 
@@ -115,6 +116,11 @@ test: deps all
 # Block benches at the crossings of the ranges, outside CI.
 crossings: deps netlists
 	scripts/crossings
+
+# Each RF bench at its time step and at half of it, at slow hot and fast cold, outside CI. The script prints how far
+# every figure moved and fails where one moved more than 0.05 dB, or 1% for a voltage or a time.
+convergence: deps netlists cosim merged
+	scripts/convergence
 
 clean:
 	rm -rf build

@@ -12,20 +12,19 @@ vvddl vddl 0 {vlogic}
 iiref 0 iref 50u
 
 * MODE WINDOWS
-* Settling takes 11 to 43 ns over the corners with the stages extracted, against the 200 ns allowed, so each
-* window after a mode change holds 90 ns, twice the slowest, and the 40 cycles that read the final value. A window
-* that has not settled fails the read window's own check that its two halves agree. The co-simulated logic posts
-* its outputs only after the operating point, which it solves in low mode, so the run opens with a change to high
-* mode. 100 ns later the gain reads within 0.005 dB of its value at the end of the run at tt and slow cold, so the
-* first window is that long.
-.param t_low=100n t_window=110n
-.param t_high={t_low + t_window}
-.param t_stop={t_high + t_window}
+* The co-simulated logic solves the operating point in low mode and the mode pin starts low, so the run starts
+* settled in low mode. Its first window holds the ring-up of the matches and the 40 cycles that read the low-mode
+* gain. Then the pin changes to high mode and back. Each window after a change holds twice the slowest settling
+* in that direction over the corners with the stages extracted, and the 40 cycles that read the final value. A
+* window that has not settled fails the read window's own check that its two halves agree.
+.param t_high=40n t_window_high=105n t_window_low=95n
+.param t_low={t_high + t_window_high}
+.param t_stop={t_low + t_window_low}
 
 * LOGIC PINS
 vtest test_s 0 0
 rtest test_s test 100
-vmode mode_s 0 pwl(0 {vlogic} {t_low} {vlogic} {t_low + 0.5n} 0 {t_high} 0 {t_high + 0.5n} {vlogic})
+vmode mode_s 0 pwl(0 0 {t_high} 0 {t_high + 0.5n} {vlogic} {t_low} {vlogic} {t_low + 0.5n} 0)
 rmode mode_s mode 100
 vclk clk_s 0 pulse(0 {vlogic} 10n 0.5n 0.5n {period/2-0.5n} {period})
 rclk clk_s clk 100
@@ -41,11 +40,30 @@ rload rfout 0 50
 xdut rfin rfout vcc vddl 0 iref mode test clk pass done atest ledge_drive
 
 * SOLVER
-* KLU factors this circuit several times faster than Sparse, which can keep a poor pivot order from the
-* operating point. Both give the same time points, and figures within 1e-4 dB.
-.option klu
-.tran 12.8p {t_stop} 0 12.8p
+* The deck keeps the configuration's Gear integration for the logic's edges. Its damping of the 1.95 GHz path moved
+* the low-mode gain by 0.06 dB from 6.4 to 3.2 ps at slow hot and by 0.02 dB from 3.2 to 1.6 ps, so the step is
+* 3.2 ps, 160 points a cycle (make convergence). tstep is the deck's only step, so a run at half of it needs no edit.
+.param tstep=3.2p
+.tran {tstep} {t_stop} 0 {tstep}
 .save v(src) v(rfout) v(mode)
+
+* OPERATING POINT
+* KLU missed the operating point of p1db_low at tt, which ngspice's default solver finds. So the first pass solves
+* the point with the default solver, and scripts/op_nodesets writes a deck that includes this one with the point as
+* nodesets and KLU on. Sourced, that deck runs the transient and the control blocks below, and the first pass quits.
+.control
+if $?ld_klu_pass
+else
+  set ld_klu_pass
+  save all
+  op
+  set filetype=ascii
+  write op.raw
+  shell python3 $ROOT/scripts/op_nodesets op.raw klu.sp
+  source klu.sp
+  quit
+end
+.endc
 .control
 set stress_from = 0
 run

@@ -157,8 +157,9 @@ Results
 -------
 
 Every figure below comes from ngspice on the kit's models, with both stages simulated as drawn and extracted and
-every other block from its schematic. We call this "schematic with extracted stages". No figure here comes from
-the model. Each figure names its bench and one of the runs below.
+every other block from its schematic. We call this "schematic with extracted stages". No figure in this section
+comes from the model, whose own figures are under Model below. Each figure names its bench and one of the runs
+below.
 
 * **make test** is the last whole ``make test`` on a clean clone, over the four corners and the mismatch samples,
   as reported in the README's results table. Where a row holds at several corners, that table gives the worst
@@ -166,8 +167,8 @@ the model. Each figure names its bench and one of the runs below.
 * **sim tt** is one run of ``signoff sim signoff/ledge_drive.toml BENCH --corner tt -j 1`` of the bench named,
   whose folder is build/signoff/ledge_drive.sim.BENCH/spec/BENCH/tt. We use it where the README gives no figure
   for a corner, and give no other corner for such a figure.
-* **model bench** is one run of ``signoff sim signoff/ledge_drive.toml model --corner tt,slow_hot,slow_cold,fast_cold
-  --out build/signoff/model_all``, whose transistor readings give the efficiency.
+* **model bench** and **efficiency bench** are one run each of ``signoff sim signoff/ledge_drive.toml BENCH --corner
+  CORNER --samples 0`` at the corners named. The model bench's transistor readings give the DC power at P1dB.
 
 signoff's own tables mark these runs "on the schematic", because every block other than the two stages stays a
 schematic.
@@ -249,6 +250,15 @@ level held at the logic buffers' inputs. S21 is read at 1.95 GHz, S11 as its wor
      - 0.897 (slow_hot)
      - below 1
      - sp_high, sp_low, make test
+
+Every gain figure in this datasheet (S21, and the modestep, compression and model benches) simulates the stages
+from Magic's extraction with each cascode's fingers merged back into the schematic's ten instances
+(python/merge_fingers.py), which keeps every extracted capacitor. The netlist extracted finger by finger reads
+about 0.8 dB less gain, 25.26 dB against 26.02 dB in a p1db_high run at tt (design notes, Extraction). Both runs
+used Gear integration at 12.8 ps, before the benches were converged, so the figures are low but their gap compares
+two netlists under one setting. The gap arises because the kit's PSP model adds gate capacitance at each finger's edges and the kit puts a fixed 35 ohm of gate resistance in
+every instance. The merged netlist models the cascodes as drawn, as multi-finger devices. Finger by finger, the
+low-mode S21 at slow hot was 19.70 dB (an AC run, which no integration affects), still over the 18 dB row.
 
 S22 is poor, about -2 dB across the band. The output match transforms the 50 ohm load to the drain load that gives
 the stage its P1dB, and is not a conjugate match of the stage's output. The specification sets no S22 limit. A
@@ -510,82 +520,89 @@ therefore near zero by construction. The detector is not characterised in low mo
 Efficiency
 ~~~~~~~~~~
 
-The model bench reads, cycle by cycle, the output power, the power that stage 1 delivers into the inter-stage
-match, and the DC power of each stage on a supply source of its own (each stage's vcc pin and its collector coil).
-At the output P1dB of each mode we take E1 as stage 1's output power over its DC power, E2 as the output power
-over stage 2's DC power, and G2 as the output power over stage 1's output power, so stage 2 here includes the
-inter-stage match. The total is then
+The efficiency bench (python/ld_efficiency.py) checks the cascade formula
 
     1/Etot = 1/E2 + 1/(G2 E1)
 
-Because both E1 and G2 are referred to stage 1's output, the formula equals the output power over both stages'
-DC power exactly. The project rows efficiency_high and efficiency_low hold the two within 5% at tt, which checks
-the bench's readings. The inter-stage match dissipates most of what stage 1 delivers (its resistive loading keeps
-K above 1 and holds the gain between modes), so E1 is low and stage 1 costs little of the total.
+against the whole core. It finds each mode's P1dB with a stepped tone (1 dB steps of 59 cycles, the last 20 read
+by DFT) and holds the core at that input. It then simulates each stage alone at the same operating point, between
+fixed terminations taken from small-signal runs of the core.
 
-All figures are transistors with the stages extracted, from the model bench runs named under Model below.
+* Stage 1 is driven from the 50 ohm source at the core's P1dB input through ld_match_in. It drives ld_match_inter
+  ended in stage 2's small-signal input impedance, a resistor and a capacitor in parallel.
+* Stage 2 is driven through ld_match_inter from a source with stage 1's small-signal output impedance, a resistor
+  and a capacitor in series, and drives ld_match_out and 50 ohm. Its drive is set so that it takes stage 1's
+  output power in the core from its source.
+* ld_match_inter stays whole in both runs, so its coil feeds stage 1 from vcc and ld_match_out's choke feeds
+  stage 2, as in the core.
+
+E1 is stage 1's output power over its DC power, E2 the output power over stage 2's DC power, and G2 the output
+power over the power delivered into ld_match_inter. DC power is the supply voltage times the mean of each stage's
+own supply current over a settled window. The project rows efficiency_high and efficiency_low hold the formula's
+Etot within 5% of the core's output power over both stages' DC power. The terminations are small-signal, so the
+rows see how far the stages' large-signal impedances move at P1dB. The inter-stage match dissipates most of what
+stage 1 delivers (its resistive loading keeps K above 1 and holds the gain between modes), so E1 is low and
+stage 1 costs little of the total.
+
+All figures are at tt, schematic with extracted stages, from one run of ``signoff sim signoff/ledge_drive.toml
+efficiency --corner tt``.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure at P1dB
-     - High, tt
-     - Low, tt
-     - High, slow_hot
-     - Low, slow_hot
-   * - Stage 1 output into the inter-stage match
-     - -4.2 dBm
-     - -8.2 dBm
-     - -4.3 dBm
-     - -6.6 dBm
-   * - Power into stage 2
-     - -17.4 dBm
-     - -14.8 dBm
-     - -15.1 dBm
-     - -12.0 dBm
-   * - Stage 1 DC power
-     - 18.6 mW
-     - 7.6 mW
-     - 17.8 mW
-     - 7.3 mW
-   * - Stage 2 DC power
-     - 108.4 mW
-     - 51.1 mW
-     - 102.3 mW
-     - 49.8 mW
-   * - E1
-     - 2.0%
-     - 2.0%
-     - 2.1%
-     - 3.0%
-   * - G2, from stage 1's output
-     - 16.6 dB
-     - 15.6 dB
-     - 15.7 dB
-     - 14.0 dB
-   * - E2
-     - 16.0%
-     - 10.6%
-     - 13.6%
-     - 10.9%
-   * - Etot from the formula
-     - 13.67%
-     - 9.25%
-     - 11.59%
-     - 9.50%
-   * - Output power over both stages' DC power
-     - 13.67%
-     - 9.25%
-     - 11.59%
-     - 9.50%
-   * - Output power over the whole DC power (vcc and vddl)
-     - 13.2%
-     - 8.9%
-     - 11.2%
-     - 9.2%
+     - High mode
+     - Low mode
+   * - Input and output P1dB
+     - -12.97, 12.17 dBm
+     - -16.92, 6.27 dBm
+   * - Stage 2's input impedance
+     - 0.64 - j21.3 ohm
+     - 2.41 - j19.6 ohm
+   * - Stage 1's output impedance
+     - 16.3 - j308 ohm
+     - 13.5 - j318 ohm
+   * - Stage 1's output, in the core and alone
+     - -4.56, -4.45 dBm
+     - -9.54, -9.57 dBm
+   * - Stage 1's DC power, in the core and alone
+     - 18.60, 18.59 mW
+     - 7.62, 7.62 mW
+   * - Stage 2's DC power, in the core and alone
+     - 107.48, 107.46 mW
+     - 48.23, 48.22 mW
+   * - E1, G2, E2
+     - 1.93%, 16.72 dB, 15.30%
+     - 1.45%, 15.82 dB, 8.79%
+   * - Etot from the formula, and the core's
+     - 13.09%, 13.03%
+     - 7.59%, 7.56%
+   * - Difference (rows efficiency_high and efficiency_low, at most 5%)
+     - 0.45%
+     - 0.31%
 
-The DC power at P1dB is higher than without RF (123.9 and 50.5 mW at tt), because the stages' current rises with
-drive.
+The whole part draws more DC power at P1dB than without RF (123.9 and 50.5 mW at tt), because the stages' current
+rises with drive. The model bench reads the whole part's DC power, both supplies, over the settled last cycles of
+the level at P1dB. The stage currents alone are in the table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC power at P1dB, high mode
+     - DC power at P1dB, low mode
+   * - tt
+     - 130.2 mW
+     - 58.0 mW
+   * - slow_hot
+     - 123.2 mW
+     - 55.7 mW
+   * - slow_cold
+     - 121.7 mW
+     - 53.2 mW
+   * - fast_cold
+     - 135.7 mW
+     - 60.0 mW
 
 Model
 -----
@@ -595,21 +612,27 @@ model/ is a real-number SystemVerilog model of the whole driver: the sequencer's
 model/ledge_drive_model.sv. The RF path works on the complex envelope at 1.95 GHz. Its input is the incident wave
 at rfin and its output the voltage across the 50 ohm load, both as peak volts. In each mode
 
-    \|out\| = G a / (1 + (G a / Vsat)^(2p))^(1/(2p))
+    u = G a (1 + (a/a_soft)^2)^(-q)
+
+    \|out\| = u / (1 + (u/Vsat)^(2p))^(1/(2p))
 
     phase = phase0 + phi_sat (a/a_phi)^2 / (1 + (a/a_phi)^2)
 
-with a the input amplitude. Between the modes every parameter follows stage 2's bias current from ld_bias, so the
-output settles after a mode change as the mirrors do. The parameters are fitted over the input range of the fit
-only (-27 to -7 dBm in high mode, -32 to -9 dBm in low mode), and the AM-PM parameters in particular have no
-meaning outside it. model/ld_model_params.sv holds the typical corner's fit and is generated by ``make
-model-params``. The bench writes each corner's own file into its run folder.
+with a the input amplitude. The first term is a soft compression of the drive, which sets the low mode's gradual
+fall of gain, and the second Rapp's limiter. With p of 1 or more and q under 1/2 both start as a^2, so the gain is
+flat at small signal, and the output rises to Vsat and no further. Between the modes every parameter follows stage
+2's bias current from ld_bias, so the output settles after a mode change as the mirrors do.
+
+The model bench steps the tone on the transistors and reads each level once it has settled, and the fit takes the
+readings up to the first that is compressed by 3 dB or more. That input is A_MAX, and ld_rf warns once when it is
+driven beyond it, since the curves are extrapolated there. model/ld_model_params.sv holds the typical corner's
+fit and is generated by ``make model-params``. The bench writes each corner's own file into its run folder. The
+model stays at 1.95 GHz.
 
 The figures below come from one run of the model bench at each corner (``signoff sim signoff/ledge_drive.toml
-model --corner tt,slow_hot,slow_cold,fast_cold --out build/signoff/model_all``). The transistor figures are
-schematic with extracted stages under a 185 ns dB-linear ramp, read cycle by cycle. The model figures come from
-the fitted model in Icarus. The ramp reads low-mode P1dB 0.3 to 0.4 dB above the stepped p1db_low bench (see the
-design notes), so the p1db benches' figures above stand for the transistors.
+model --corner CORNER --samples 0 -j 1``). The transistor figures are schematic with extracted stages, under a
+stepped tone read at the end of each level's hold. The model figures come from the fitted model in Icarus. Each
+P1dB is taken against the curve's own small-signal gain, two levels 1 dB apart, 20 dB or more under compression.
 
 .. list-table::
    :header-rows: 1
@@ -619,34 +642,40 @@ design notes), so the p1db benches' figures above stand for the transistors.
      - Model
      - Output P1dB low, transistors
      - Model
-     - Fit rms, high and low
+     - AM-AM fit rms, high and low
+     - AM-PM fit rms, high and low
    * - tt
-     - 12.40 dBm
-     - 12.37 dBm
-     - 7.35 dBm
-     - 7.35 dBm
-     - 0.016, 0.026 dB
+     - 12.18 dBm
+     - 11.97 dBm
+     - 6.29 dBm
+     - 6.31 dBm
+     - 0.033, 0.016 dB
+     - 0.23, 0.54 deg
    * - slow_hot
-     - 11.44 dBm
-     - 11.45 dBm
-     - 7.34 dBm
-     - 7.31 dBm
-     - 0.002, 0.020 dB
+     - 11.19 dBm
+     - 11.22 dBm
+     - 6.13 dBm
+     - 6.21 dBm
+     - 0.002, 0.016 dB
+     - 0.17, 0.42 deg
    * - slow_cold
-     - 12.16 dBm
-     - 12.16 dBm
-     - 6.56 dBm
-     - 6.63 dBm
-     - 0.008, 0.041 dB
+     - 11.89 dBm
+     - 11.87 dBm
+     - 5.50 dBm
+     - 5.49 dBm
+     - 0.011, 0.031 dB
+     - 0.25, 0.63 deg
    * - fast_cold
-     - 12.73 dBm
-     - 12.52 dBm
-     - 7.05 dBm
-     - 6.82 dBm
-     - 0.045, 0.027 dB
+     - 12.51 dBm
+     - 12.43 dBm
+     - 6.34 dBm
+     - 6.31 dBm
+     - 0.028, 0.014 dB
+     - 0.27, 0.57 deg
 
-The model's P1dB lies within 0.21 dB of the transistors' in high mode and 0.22 dB in low mode, both at fast_cold,
-against the specification's 0.5 dB.
+The model's P1dB lies within 0.21 dB of the transistors' in high mode (tt) and 0.08 dB in low mode (slow_hot),
+against the specification's 0.5 dB. Holding the two levels around P1dB twice as long moves the transistors' P1dB
+by 0.024 dB at most (low mode, fast_cold), against the project's 0.05 dB.
 
 .. list-table:: Fitted parameters at tt (model/ld_model_params.sv)
    :header-rows: 1
@@ -655,54 +684,68 @@ against the specification's 0.5 dB.
      - High mode
      - Low mode
    * - G, small-signal gain
-     - 25.97 dB
-     - 23.98 dB
+     - 26.17 dB
+     - 24.22 dB
    * - Vsat
-     - 2.44 V
-     - 4.13 V
-   * - p
-     - 1.15
-     - 0.57
+     - 2.77 V
+     - 1.52 V
+   * - p, the limiter's smoothness
+     - 1.30
+     - 8.93
+   * - a_soft
+     - 121 mV
+     - 38 mV
+   * - q
+     - 0.225
+     - 0.133
+   * - phase0, small-signal phase
+     - -12.9 deg
+     - -42.0 deg
    * - phi_sat
-     - -8.7 deg
-     - 37.8 deg
+     - -12.2 deg
+     - 25.5 deg
    * - a_phi
-     - 102 mV
-     - 140 mV
+     - 104 mV
+     - 117 mV
+   * - A_MAX, largest input fitted
+     - 158 mV (-6.0 dBm)
+     - 126 mV (-8.0 dBm)
 
 .. figure:: compression.png
 
    Gain and AM-PM against available input power in both modes at tt and slow_hot, transistors (schematic with
-   extracted stages, ramped tone) and the fitted model (Icarus), from the model bench runs above. Generated by
+   extracted stages, stepped tone) and the fitted model (Icarus), from the model bench runs above. Generated by
    python/plots/compression.py (``make plots``).
 
 ACLR
 ~~~~
 
-The bench drives the fitted model in high mode with 4096 chips of QPSK at 3.84 Mchip/s from a fixed seed,
-root-raised-cosine filtered with a roll-off of 0.22 and sampled 16 times a chip, scaled until the mean output is
-8 dBm within 0.01 dB. The adjacent channel power at 5 MHz below and above, each in 3.84 MHz, is read against the
-main channel's by Welch's method with a Blackman-Harris window (python/ldmeas/aclr.py). The undistorted signal reads
--71 dBc, so the floor lies far under the row.
+The bench drives the fitted model in high mode with five records of QPSK at 3.84 Mchip/s. Each record is 4096
+chips from its own fixed seed, root-raised-cosine filtered with a roll-off of 0.22 and sampled 16 times a chip. We
+raise each record's input until its mean output is 8 dBm within 0.01 dB. Each record's spectrum comes from
+Welch's method with a Blackman-Harris window, and the main channel and the adjacent channels 5 MHz below and above
+are read through the UTRA FDD measurement filter, a root-raised-cosine filter of roll-off 0.22 at 3.84 Mchip/s
+(python/ldmeas/aclr.py). The figure is the worst of the ten adjacent readings. Undistorted, the records read
+-70.4 dBc at worst, so the floor lies about 30 dB under the model's figure.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - ACLR, worse side
+     - ACLR, worst of five records
      - Mean input power
    * - tt
-     - -42.6 dBc
-     - -17.6 dBm
+     - -41.2 dBc
+     - -17.7 dBm
    * - slow_hot
-     - -40.7 dBc
-     - -15.0 dBm
+     - -39.8 dBc
+     - -15.2 dBm
    * - slow_cold
-     - -42.2 dBc
-     - -17.2 dBm
+     - -41.0 dBc
+     - -17.4 dBm
    * - fast_cold
-     - -42.3 dBc
-     - -19.5 dBm
+     - -42.0 dBc
+     - -19.7 dBm
 
 The stretch row asks for -38 dBc, which every corner meets on the model.
 

@@ -441,9 +441,10 @@ Extraction
 Model bench
 -----------
 
-The model bench (python/ld_model.py) runs the analog core with both stages extracted under a 1.95 GHz tone that
-starts at once and rises dB-linearly for 185 ns, one run a mode. It reads every cycle after the first 10 ns, fits
-Rapp's AM-AM and Saleh's AM-PM curves to the readings, and runs the fitted model in Icarus.
+The model bench (python/ld_model.py) runs the analog core with both stages extracted under a stepped 1.95 GHz tone,
+one run a mode, and reads each level over the last 10 cycles of its hold. It fits the model's AM-AM and AM-PM
+curves to those readings and runs the fitted model in Icarus. Until this section's last fixes it ran a 185 ns
+dB-linear ramp instead, and the first bullets below describe that bench.
 
 * **KLU found no operating point in some corners.** With the stage supplies split for the efficiency readings,
   the operating point at full supply failed in low mode at tt and in high mode at slow_hot, and a 1 Tohm shunt at
@@ -456,7 +457,7 @@ Rapp's AM-AM and Saleh's AM-PM curves to the readings, and runs the fitted model
   points. The tone held its first level for 10 ns and then ramped, and the output still showed the held level for
   a cycle or two after the input began to rise. The tone now ramps from the start, and the first 10 ns, while the
   matches ring up, are not read.
-* **Ramp against stepped sweep.** The ramp and the p1db benches' stepped sweep (1 dB steps of 20 ns) were run on
+* **Ramp against stepped sweep (the ramp bench).** The ramp and the p1db benches' stepped sweep (1 dB steps of 20 ns) were run on
   the same tree (``signoff sim ... model --corner tt,slow_hot,slow_cold,fast_cold`` and ``signoff sim ...
   p1db_high p1db_low --corner slow_hot,fast_cold``, plus p1db_high at tt). Both are transistor figures with the
   stages extracted.
@@ -516,3 +517,96 @@ Rapp's AM-AM and Saleh's AM-PM curves to the readings, and runs the fitted model
   The last halves every leg's current, so stage 2 runs near 26 mA in high mode, and it is the planted fault
   (tests/faults/ld_dac_wide_reference.patch). With it the low-mode ramp compresses by only 0.4 dB, so that mode's
   figures are not printed and its rows fail as not measured, while the high-mode figures are still judged.
+* **The ramp lagged, and the agreement rows could not see it.** The rows compared the model with the ramp that it
+  was fitted to, so the ramp's own lag of 0.31 to 0.38 dB in low mode never showed. The bench now steps the tone,
+  two reference levels deep in small signal and then steps of 1 dB where any corner reaches 1 dB of compression and
+  of 2 dB outside, up to 3 dB of compression or more at every corner. A high-mode level is held 14 ns and a
+  low-mode level 20 ns. After a step the high-mode gain settles to 0.003 dB within about 10 ns, while the low
+  mode's bias rings with a period of about 25 ns, overshooting the gain by up to 0.27 dB and undershooting by
+  0.09 dB, and is within 0.005 dB after 20 ns (cycle by cycle readings of a 20 ns step at tt). A first try read
+  each level at half its hold as well as at its end, but the ringing made that figure 0.06 dB at tt in low mode
+  while the end readings were settled, so a second, short run now holds the two levels around P1dB for twice
+  the hold, and the change of P1dB that it gives is the figure that rows model_hold_high and model_hold_low hold
+  at 0.05 dB.
+* **Rapp's curve with a smoothness under 1 never reaches its gain.** The ramp's fit put the low mode's smoothness at
+  0.57, so the model's gain still fell 0.15 dB under its own small-signal gain at -32 dBm in. The curve is now
+  a soft compression of the drive with a square-law onset, u = G a (1 + (a/a_soft)^2)^(-q), followed by Rapp's
+  limiter with a smoothness of 1 or more. Both terms are flat at small signal, and the limiter keeps the output
+  bounded by Vsat.
+* **The low mode's phase turns back past 3 dB of compression.** At fast_cold the low-mode phase rose by 11 degrees
+  up to -8 dBm in and fell by 4 degrees beyond, which Saleh's monotonic curve cannot follow (1.37 degrees rms
+  over the whole sweep). The fit now takes the readings up to the first that is compressed by 3 dB or more
+  (0.57 degrees rms), and the model warns once of an input beyond that range.
+* **A longer step is not faster.** Trapezoidal integration with a 25.6 ps largest step took 238 s for the
+  high-mode sweep at tt where 12.8 ps took 204 s, because the truncation error held the step near 13 ps anyway
+  (30,487 time points against 37,579). The bench keeps 12.8 ps.
+* **The bench cost twice the ramp's CPU time.** The settled sweeps and the hold runs simulate about 740 ns at each
+  corner against the ramp's 370 ns, about 6 CPU minutes a corner. The sweeps now take a relative tolerance of 1e-3
+  in place of the configuration's 1e-4. Rerunning the high-mode sweep of tt by hand, 1e-3 took 78 s of CPU where
+  1e-4 took 103 s, moved no level's gain by more than 0.008 dB and P1dB by 0.010 dB, and moved the phase by
+  0.41 degrees at most, at the top of the sweep. 3e-4 took 95 s.
+
+The table gives the bench's figures at each corner from one run each (``signoff sim signoff/ledge_drive.toml model
+--corner CORNER --samples 0 -j 1``), transistors with both stages extracted and the model in Icarus.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output P1dB high, transistors and model
+     - Output P1dB low, transistors and model
+     - Hold figure, high and low
+     - AM-AM fit rms, high and low
+     - AM-PM fit rms, high and low
+   * - tt
+     - 12.18, 11.97 dBm
+     - 6.29, 6.31 dBm
+     - 0.013, 0.014 dB
+     - 0.033, 0.016 dB
+     - 0.23, 0.54 deg
+   * - slow_hot
+     - 11.19, 11.22 dBm
+     - 6.13, 6.21 dBm
+     - 0.001, 0.002 dB
+     - 0.002, 0.016 dB
+     - 0.17, 0.42 deg
+   * - slow_cold
+     - 11.89, 11.87 dBm
+     - 5.50, 5.49 dBm
+     - 0.020, 0.006 dB
+     - 0.011, 0.031 dB
+     - 0.25, 0.63 deg
+   * - fast_cold
+     - 12.51, 12.43 dBm
+     - 6.34, 6.31 dBm
+     - 0.000, 0.024 dB
+     - 0.028, 0.014 dB
+     - 0.27, 0.57 deg
+
+The ramp read low-mode P1dB of 7.34 dBm at slow_hot and 7.05 dBm at fast_cold, against 6.13 and 6.34 dBm now. Most
+of that difference is Gear's damping (design review M1), and the rest the ramp's lag.
+
+* **The planted model fault.** The fault rapp_exponent writes Rapp's exponent 1/p where the form has 1/(2p). With
+  the fit of the tt run above, the model's high-mode P1dB falls from 11.97 to 10.40 dBm against the transistors'
+  12.18 dBm, an error of 1.77 dB against the row's 0.5 dB. Low mode barely moves, because its limiter is sharp
+  (p near 9). The model_op1db_high row would not see it at tt, and the fault aims at the agreement row at tt.
+
+Efficiency bench
+----------------
+
+The efficiency bench (python/ld_efficiency.py) takes E1 from stage 1 alone and E2 and G2 from stage 2 alone, at the
+whole core's operating point at P1dB, between terminations from the core's own small-signal runs. Its figures are
+in the datasheet.
+
+* **The gain already falls at -26 dBm in.** At tt the core's gain falls 0.0119 dB a dB at -26 dBm in (high mode)
+  and 0.0103 dB a dB at -32 dBm (low mode), over the P1dB code's 0.01 dB a dB, so the bench's references sit at
+  -36 and -40 dBm, as the model bench's do.
+* **20 ns holds do not settle in low mode.** In a trial sweep with 20 ns steps at tt, the gain over each step's
+  last 10 cycles read 0.014 to 0.027 dB above its last 20 cycles, from -20 to -9 dBm in. The bench holds each step
+  59 cycles and requires each read's two halves to agree within 0.01 dB. They agreed within 0.003 dB.
+* **The terminations are small-signal.** With stage 2's small-signal input impedance as its load, stage 1 alone
+  delivers 0.11 dB more at P1dB than in the core in high mode, and 0.03 dB less in low mode. This is most of the
+  0.3 to 0.5% between the formula and the core.
+* **The rows can fail.** In a run by hand in high mode with stage 1 loaded by a plain 50 ohm resistor in place of
+  stage 2's impedance, E1 fell to 0.65% and the formula missed the core by 21.9%. The same code at a 6.4 ps step
+  read 0.446% and 0.330% against 0.448% and 0.313% at 12.8 ps.

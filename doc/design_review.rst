@@ -277,3 +277,89 @@ the compensation capacitor's scaling, the power added by the larger iref1 (0.6 m
 detector at every corner, with and without vddl (it lets go between 0.45 and 0.7 V of vddl, before a level-shifter
 input can flip the latch, and draws about 1 uA). They did not rerun stability after T2 or the mode-step settling
 after T4, which the sp and modestep rows cover.
+
+Review of the compression benches and the model
+-----------------------------------------------
+
+Nine cases came from runs of the compression decks with other integration settings and from a reading of the model
+bench, the ACLR code and the datasheet. None changes the architecture. Each fix is covered as named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - Gear integration at 12.8 ps, 40 points a cycle, damps the RF path. At slow hot the p1db decks read low-mode
+       gain 19.73 dB where Gear at 6.4 ps and trapezoidal integration at 12.8 ps both read 20.05 dB, and low-mode
+       output P1dB 6.97 dBm where both read 6.20 dBm.
+     - Serious
+     - Every RF transient bench integrates trapezoidally, or keeps Gear at half the step where the logic's edges
+       make trapezoidal integration ring. Each bench's step is one parameter, so a halved-step run needs no edit.
+     - ``make convergence``, which runs each RF bench at its step and at half its step at slow hot and fast cold.
+       Its figures are in the design notes.
+   * - M2
+     - The model's agreement rows compared it with the 185 ns ramp that it was fitted to. That ramp read low-mode
+       P1dB 0.31 to 0.38 dB above the stepped p1db_low bench, so the rows could not see the ramp's own lag.
+     - Serious
+     - The model bench steps the tone and reads each level at the end of its hold, fits the model to those
+       settled readings and compares it with them. A second run holds the two levels around P1dB twice as long.
+       The pending row model_ramp_low is closed.
+     - Project rows model_hold_high and model_hold_low (the change of P1dB when the hold is doubled, at most
+       0.05 dB, every corner). The p1db benches' own hold was tested the same way outside CI (design notes).
+   * - M3
+     - Rapp's curve with a smoothness of 0.57 never reaches its small-signal gain. At -32 dBm in the low-mode model
+       sat 0.15 dB under its own gain, and measured against that gain its output P1dB was 1 dB lower than the
+       agreement row read.
+     - Serious
+     - The AM-AM curve is a soft compression of the drive with a square-law onset, followed by Rapp's limiter with
+       a smoothness of 1 or more, so the model is flat at small signal. Each P1dB is taken against the curve's
+       own small-signal gain, and the project's P1dB code refuses a reference whose gain moves by more than
+       0.01 dB a dB.
+     - Tests of the P1dB code with a compressing and a flat reference, tests of the fit's flatness, and the
+       model bench's gain_error figures.
+   * - M4
+     - VSAT_LOW of 4.13 V against VSAT_HIGH of 2.44 V made the low-mode model deliver more than the high mode above
+       0 dBm in, and A_PHI_LOW lay beyond the largest input fitted.
+     - Moderate
+     - Each mode is driven to 3 dB of compression or more and fitted up to it, so saturation is fitted. ld_rf
+       warns once of an input beyond the fitted range (A_MAX). The fit raises where it has not converged.
+     - Project rows model_fit_high and model_fit_low (AM-AM, 0.1 dB rms) and model_fit_phase_high and
+       model_fit_phase_low (AM-PM, 1 degree rms) at every corner, and tests of the solver.
+   * - M5
+     - E1 and G2 were both taken at stage 1's output in one run, so the cascade formula equalled the output power
+       over both stages' DC power whatever the probes read, and the efficiency rows could not fail.
+     - Serious
+     - The efficiency bench simulates stage 1 alone and stage 2 alone at the whole driver's operating point at
+       P1dB, with terminations derived from its own small-signal runs, and compares the formula with the whole
+       driver.
+     - Project rows efficiency_high and efficiency_low at tt.
+   * - M6
+     - ACLR was read in rectangular 3.84 MHz channels, where the UTRA FDD specifications measure through a
+       root-raised-cosine filter of roll-off 0.22.
+     - Moderate
+     - Every channel is weighted by that filter, and the figure is the worst of five fixed seeds. A real-valued
+       record is refused.
+     - Known-answer tests of tones in the filter's roll-off, and an end-to-end test of the model's ACLR run at
+       8 dBm of mean output.
+   * - M7
+     - No planted fault could fail the agreement rows.
+     - Moderate
+     - Planted fault rapp_exponent writes Rapp's exponent 1/p where the form has 1/(2p).
+     - The fault fails model_p1db_high_typ, the agreement at tt.
+   * - M8
+     - p1db_low at tt did not reach its operating point under KLU.
+     - Moderate
+     - The plain RF decks solve the operating point with ngspice's default solver first and hand it to KLU.
+     - p1db_high and p1db_low run once at tt and slow cold outside CI (design notes).
+   * - M9
+     - The README said that no RF figure came from the model, and named two planted circuit faults where there
+       were three. The datasheet compared DC power at P1dB with DC power without RF, left PHASE out of its
+       parameter table, and did not say which netlist its gain rows used.
+     - Minor
+     - The documents say so and give the model bench's settled DC power at P1dB.
+     - README and datasheet.

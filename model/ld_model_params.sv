@@ -2,17 +2,23 @@
 // `make model-params` copies the typical corner's file into model/. Do not edit.
 package ld_model_params;
   // HIGH MODE
-  localparam real GAIN_HIGH = 19.8934656;  // small-signal voltage gain
-  localparam real VSAT_HIGH = 2.44010671;  // V, output saturation
-  localparam real SMOOTH_HIGH = 1.15486489;  // Rapp's smoothness
-  localparam real PHASE_HIGH = -0.278435132;  // rad, small-signal phase
-  localparam real PHI_SAT_HIGH = -0.151956485;  // rad, AM-PM toward saturation
-  localparam real A_PHI_HIGH = 0.102165618;  // V, input at half of it
+  localparam real GAIN_HIGH = 20.3560032;  // small-signal voltage gain
+  localparam real VSAT_HIGH = 2.77054161;  // V, output saturation
+  localparam real SMOOTH_HIGH = 1.3048189;  // Rapp's smoothness, 1 or more
+  localparam real A_SOFT_HIGH = 0.120717047;  // V, input where soft compression starts
+  localparam real SOFT_HIGH = 0.224887922;  // exponent of the soft compression, under 1/2
+  localparam real PHASE_HIGH = -0.225073517;  // rad, small-signal phase
+  localparam real PHI_SAT_HIGH = -0.212868999;  // rad, AM-PM toward saturation
+  localparam real A_PHI_HIGH = 0.104322378;  // V, input at half of it
+  localparam real A_MAX_HIGH = 0.158328275;  // V, largest input fitted
   // LOW MODE
-  localparam real GAIN_LOW = 15.8179777;  // small-signal voltage gain
-  localparam real VSAT_LOW = 4.12742663;  // V, output saturation
-  localparam real SMOOTH_LOW = 0.569983151;  // Rapp's smoothness
-  localparam real PHASE_LOW = -0.793371211;  // rad, small-signal phase
-  localparam real PHI_SAT_LOW = 0.6602496;  // rad, AM-PM toward saturation
-  localparam real A_PHI_LOW = 0.139836981;  // V, input at half of it
+  localparam real GAIN_LOW = 16.2521524;  // small-signal voltage gain
+  localparam real VSAT_LOW = 1.52002929;  // V, output saturation
+  localparam real SMOOTH_LOW = 8.92850542;  // Rapp's smoothness, 1 or more
+  localparam real A_SOFT_LOW = 0.0381823264;  // V, input where soft compression starts
+  localparam real SOFT_LOW = 0.132573706;  // exponent of the soft compression, under 1/2
+  localparam real PHASE_LOW = -0.732382896;  // rad, small-signal phase
+  localparam real PHI_SAT_LOW = 0.444260505;  // rad, AM-PM toward saturation
+  localparam real A_PHI_LOW = 0.116759887;  // V, input at half of it
+  localparam real A_MAX_LOW = 0.125762578;  // V, largest input fitted
 endpackage

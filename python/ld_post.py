@@ -67,19 +67,39 @@ def gain_db(t, source, out, t_end):
     return 20 * np.log10(2 * abs(phasor(t, out, F0, start, SETTLED_CYCLES)) / abs(phasor(t, source, F0, start, SETTLED_CYCLES)))
 
 
+def settle_ns(t, out, t_event, t_end):
+    """Settling time after t_event, with the last crossing of the tolerance placed between its two cycles.
+
+    settle_time gives the end of the last cycle outside the tolerance and makes the checks. Then the crossing is
+    interpolated on the error of that cycle and the next, so that the figure moves with the waveform by less than a
+    cycle, and never reads shorter than the end of that last cycle."""
+    ends, amplitudes = cycle_amplitudes(t, out, F0, t_event, t_end)
+    coarse = settle_time(ends, amplitudes, t_event, SETTLED_CYCLES, SETTLE_TOL_DB)
+    error_db = np.abs(20 * np.log10(amplitudes / np.mean(amplitudes[-SETTLED_CYCLES:])))
+    outside = np.nonzero(error_db > SETTLE_TOL_DB)[0]
+    if len(outside) == 0 or outside[-1] + 1 >= len(ends) or coarse == 0:
+        return 1e9 * coarse
+    last = outside[-1]
+    fraction = (error_db[last] - SETTLE_TOL_DB) / (error_db[last] - error_db[last + 1])
+    return 1e9 * max(ends[last] + fraction * (ends[last + 1] - ends[last]) - t_event, 0.0)
+
+
 def modestep(folder):
+    """Gains and settling of a run that starts in one mode, changes to the other and changes back."""
     table = read_table(folder / "modestep.dat")
     t, source, out, mode = (column(table, n) for n in ("time", "src", "out", "mode"))
-    changes = edges(t, mode, 0.5 * np.max(mode))
-    to_low = one_edge(changes, -1, t[0], "fall")
-    to_high = one_edge(changes, 1, to_low, "rise after it fell")
-    show("gain_high_db", gain_db(t, source, out, to_low))
-    show("gain_low_db", gain_db(t, source, out, to_high))
-    show("gain_high_again_db", gain_db(t, source, out, t[-1]))
-    ends, amplitudes = cycle_amplitudes(t, out, F0, to_low, to_high)
-    show("settle_low_ns", 1e9 * settle_time(ends, amplitudes, to_low, SETTLED_CYCLES, SETTLE_TOL_DB))
-    ends, amplitudes = cycle_amplitudes(t, out, F0, to_high, t[-1])
-    show("settle_high_ns", 1e9 * settle_time(ends, amplitudes, to_high, SETTLED_CYCLES, SETTLE_TOL_DB))
+    threshold = 0.5 * np.max(mode)
+    changes = edges(t, mode, threshold)
+    if len(changes) != 2:
+        raise MeasureError(f"expected the mode to change twice, found {len(changes)} changes")
+    first, second = ("high", "low") if mode[0] > threshold else ("low", "high")
+    away = one_edge(changes, -1 if first == "high" else 1, t[0], f"change to {second}")
+    back = one_edge(changes, 1 if first == "high" else -1, away, f"change back to {first}")
+    show(f"gain_{first}_db", gain_db(t, source, out, away))
+    show(f"gain_{second}_db", gain_db(t, source, out, back))
+    show(f"gain_{first}_again_db", gain_db(t, source, out, t[-1]))
+    show(f"settle_{second}_ns", settle_ns(t, out, away, back))
+    show(f"settle_{first}_ns", settle_ns(t, out, back, t[-1]))
 
 
 # COMPRESSION
@@ -220,18 +240,18 @@ def estimate_dbm(vdet, curve_dbm, curve_v):
 
 
 def detector(folder):
+    """Every level's output and vdet, numbered over the whole sweep so that a level near an end of the range keeps
+    its name, and the worst error of the levels inside the range."""
     steps = detector_steps(folder)
     low, high = DETECTOR_RANGE_DBM
     inside = [(pout, vdet) for pout, vdet in steps if low <= pout <= high]
     if not inside or min(p for p, _ in inside) > low + 1 or max(p for p, _ in inside) < high - 1:
         raise MeasureError(f"the steps do not cover {low:g} to {high:g} dBm output")
     curve_dbm, curve_v = read_curve(CURVE)
-    errors = []
-    for number, (pout, vdet) in enumerate(inside):
-        show(f"step{number}_pout_dbm", pout)
-        show(f"step{number}_vdet_v", vdet)
-        errors.append(abs(estimate_dbm(vdet, curve_dbm, curve_v) - pout))
-    show("error_db", worst(errors, "max"))
+    for number, (pout, vdet) in enumerate(steps):
+        show(f"level{number}_pout_dbm", pout)
+        show(f"level{number}_vdet_v", vdet)
+    show("error_db", worst([abs(estimate_dbm(vdet, curve_dbm, curve_v) - pout) for pout, vdet in inside], "max"))
 
 
 def write_curve(folder, path):

@@ -12,6 +12,17 @@ from ldmeas.rf import worst  # noqa: E402
 
 FS = 61.44e6
 LENGTH = 32768
+CHIP_RATE = 3.84e6
+
+
+def raised_cosine(f, rolloff=0.22):
+    """The RRC filter's power response from the textbook formula, unit at the centre."""
+    flat, edge = (1 - rolloff) * CHIP_RATE / 2, (1 + rolloff) * CHIP_RATE / 2
+    if abs(f) <= flat:
+        return 1.0
+    if abs(f) >= edge:
+        return 0.0
+    return 0.5 * (1 + np.cos(np.pi / (rolloff * CHIP_RATE) * (abs(f) - flat)))
 
 
 def tones(*pairs, length=LENGTH, fs=FS):
@@ -61,6 +72,37 @@ def test_half_sample_rate_moves_tone_out_of_channel():
     signal = tones((0.3e6, 0.0), (5e6, -30.0))
     assert aclr(signal, FS)[1] == pytest.approx(-30.0, abs=0.2)
     assert aclr(signal, FS / 2)[1] < -50
+
+
+# CHANNEL FILTER
+# A tone 2 MHz from a channel's centre lies 0.59 of the way into the roll-off, where the response is -4.52 dB.
+# A roll-off of 0.20 or 0.25 reads 0.18 or 0.21 dB away, and a rectangular 3.84 MHz channel misses the tone.
+ROLL_OFF_TONE = 2e6
+
+
+def test_rolled_off_response_is_the_formula():
+    assert 10 * np.log10(raised_cosine(ROLL_OFF_TONE)) == pytest.approx(-4.517, abs=0.001)
+    assert 10 * np.log10(raised_cosine(ROLL_OFF_TONE, 0.20)) == pytest.approx(-4.694, abs=0.001)
+
+
+@pytest.mark.parametrize("side", [-1, 1], ids=["lower", "upper"])
+def test_tone_in_adjacent_roll_off_follows_the_filter(side):
+    lower, upper = aclr(tones((0.3e6, 0.0), (side * (5e6 + ROLL_OFF_TONE), -20.0)), FS)
+    near, far = (lower, upper) if side < 0 else (upper, lower)
+    assert near == pytest.approx(-20.0 + 10 * np.log10(raised_cosine(ROLL_OFF_TONE)), abs=0.06)
+    assert far < -100
+
+
+@pytest.mark.parametrize("main", [-ROLL_OFF_TONE, ROLL_OFF_TONE])
+def test_main_channel_tone_in_roll_off_follows_the_filter(main):
+    lower, upper = aclr(tones((main, 0.0), (-5e6, -30.0), (5e6, -35.0)), FS)
+    loss = 10 * np.log10(raised_cosine(ROLL_OFF_TONE))
+    assert lower == pytest.approx(-30.0 - loss, abs=0.06)
+    assert upper == pytest.approx(-35.0 - loss, abs=0.06)
+
+
+def test_channel_noise_bandwidth_is_the_chip_rate():
+    assert channel_powers(noise(2 ** 17, 8), FS)[1] == pytest.approx(CHIP_RATE / FS, rel=0.03)
 
 
 def test_edge_bins_count_by_fraction():
@@ -116,6 +158,17 @@ def test_qpsk_envelope_floor_and_occupied_bandwidth():
 
 
 # FAILURES
+def test_real_record_fails():
+    with pytest.raises(MeasureError):
+        aclr(tones((0.3e6, 0.0), (5e6, -30.0)).real, FS)
+
+
+@pytest.mark.parametrize("chip_rate, rolloff", [(CHIP_RATE, 0.0), (CHIP_RATE, 1.5), (0.0, 0.22)])
+def test_filter_out_of_range_fails(chip_rate, rolloff):
+    with pytest.raises(MeasureError):
+        aclr(tones((0.3e6, 0.0)), FS, chip_rate=chip_rate, rolloff=rolloff)
+
+
 def test_empty_record_fails():
     with pytest.raises(MeasureError):
         aclr(np.array([], dtype=complex), FS)

@@ -140,6 +140,30 @@ def test_p1db_with_falling_input_fails():
         p1db(pin, pin + 20)
 
 
+def test_p1db_refuses_a_reference_that_is_already_compressing():
+    # Gain falls 0.02 dB a dB from the first level on, twice the small-signal bound.
+    pin = np.arange(-30.0, -3.0, 1.0)
+    gain = 20.0 - 0.02 * (pin + 30) - np.where(pin > -10, 0.5 * (pin + 10), 0.0)
+    with pytest.raises(MeasureError):
+        p1db(pin, pin + gain)
+
+
+def test_p1db_takes_a_flat_reference():
+    # 0.005 dB a dB across the reference, under the bound, and the same curve as the known one above it.
+    pin = np.concatenate([[-30.0, -29.0], np.arange(-20.0, -3.0, 1.0)])
+    gain = np.where(pin <= -10, 20.0, 20.0 - 0.5 * (pin + 10)) + np.where(pin == -30.0, 0.005, 0.0)
+    pin_1db, pout_1db = p1db(pin, pin + gain)
+    assert pin_1db == pytest.approx(-8.0, abs=0.01)
+    assert pout_1db == pytest.approx(11.0, abs=0.01)
+
+
+def test_p1db_refuses_a_rising_reference():
+    pin = np.concatenate([[-30.0, -29.0], np.arange(-20.0, -3.0, 1.0)])
+    gain = np.where(pin <= -10, 20.0, 20.0 - 0.5 * (pin + 10)) - np.where(pin == -30.0, 0.05, 0.0)
+    with pytest.raises(MeasureError):
+        p1db(pin, pin + gain)
+
+
 def test_rollett_of_matched_attenuator():
     k, delta = rollett([0], [0.5], [0.5], [0])
     assert k[0] == pytest.approx(2.125)
@@ -230,6 +254,22 @@ def test_modestep_figures(tmp_path, capsys, monkeypatch):
     assert float(figures["gain_low_db"]) == pytest.approx(20.0, abs=0.02)
     assert float(figures["settle_low_ns"]) == pytest.approx(1e9 * expected_settle(high, low, 15e-9), abs=1.2)
     assert float(figures["settle_high_ns"]) == pytest.approx(1e9 * expected_settle(low, high, 15e-9), abs=1.2)
+
+
+def test_modestep_figures_of_a_run_that_starts_low(tmp_path, capsys, monkeypatch):
+    # The deck starts in low mode, changes to high and back; the figures keep their names.
+    modestep_table(tmp_path, 20.0, 23.0, 15e-9)
+    table = read_table(tmp_path / "modestep.dat")
+    write_table(tmp_path / "modestep.dat", {**table, "mode": 1.2 - table["mode"]})
+    monkeypatch.setattr(sys, "argv", ["ld_post", "modestep", "--folder", str(tmp_path)])
+    assert ld_post.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["gain_low_db"]) == pytest.approx(20.0, abs=0.02)
+    assert float(figures["gain_high_db"]) == pytest.approx(23.0, abs=0.02)
+    assert float(figures["gain_low_again_db"]) == pytest.approx(20.0, abs=0.02)
+    high, low = 0.0175 * 10 ** (23.0 / 20), 0.0175 * 10 ** (20.0 / 20)
+    assert float(figures["settle_high_ns"]) == pytest.approx(1e9 * expected_settle(low, high, 15e-9), abs=1.2)
+    assert float(figures["settle_low_ns"]) == pytest.approx(1e9 * expected_settle(high, low, 15e-9), abs=1.2)
 
 
 def test_modestep_moving_before_first_change_fails(tmp_path, monkeypatch):
@@ -410,8 +450,8 @@ def test_detector_error_of_short_steps(tmp_path, capsys, monkeypatch, offset_v, 
     monkeypatch.setattr(sys, "argv", ["ld_post", "detector", "--folder", str(tmp_path)])
     assert ld_post.main() == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(figures["step1_pout_dbm"]) == pytest.approx(2.0, abs=0.03)
-    assert float(figures["step1_vdet_v"]) == pytest.approx(0.26, abs=1e-4)
+    assert float(figures["level3_pout_dbm"]) == pytest.approx(2.0, abs=0.03)
+    assert float(figures["level3_vdet_v"]) == pytest.approx(0.26, abs=1e-4)
     assert float(figures["error_db"]) == pytest.approx(error, abs=0.03)
 
 
@@ -426,7 +466,7 @@ def test_detector_reads_through_ripple(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(sys, "argv", ["ld_post", "detector", "--folder", str(tmp_path)])
     assert ld_post.main() == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(figures["step1_vdet_v"]) == pytest.approx(0.26, abs=2e-4)
+    assert float(figures["level3_vdet_v"]) == pytest.approx(0.26, abs=2e-4)
     assert float(figures["error_db"]) == pytest.approx(0.0, abs=0.03)
 
 

@@ -8,15 +8,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 import ld_model  # noqa: E402
 from ldmeas import MeasureError  # noqa: E402
-from ldmeas.fit import fit_am_am, fit_am_pm, rapp_amplitude, saleh_phase  # noqa: E402
+from ldmeas.fit import am_am, fit_am_am, fit_am_pm, least_squares, saleh_phase  # noqa: E402
 from ldmeas.rf import p1db  # noqa: E402
 from ldmeas.spice import nodeset_lines  # noqa: E402
 from ldmeas.tone import cycle_mean  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 F0 = 1.95e9
-HIGH = dict(gain=20.0, v_sat=2.4, smooth=1.2, phase=-0.28, phi_sat=-0.15, a_phi=0.1)
-LOW = dict(gain=16.0, v_sat=1.3, smooth=0.9, phase=-0.5, phi_sat=0.2, a_phi=0.05)
+HIGH = dict(gain=20.0, v_sat=2.4, smooth=1.2, a_soft=0.05, soft=0.02, phase=-0.28, phi_sat=-0.15, a_phi=0.1, a_max=0.3)
+LOW = dict(gain=16.0, v_sat=1.3, smooth=1.5, a_soft=0.03, soft=0.08, phase=-0.5, phi_sat=0.2, a_phi=0.05, a_max=0.3)
+AM_AM = ("gain", "v_sat", "smooth", "a_soft", "soft")
+
+
+def curve(a, case):
+    return am_am(a, **{name: case[name] for name in AM_AM})
 
 
 def input_levels(start=-27, stop=-5, step=0.1):
@@ -38,44 +43,85 @@ def test_cycle_mean_outside_the_waveform_fails():
 
 
 # AM-AM AND AM-PM FITS
-def test_rapp_fit_recovers_its_parameters():
-    _, a = input_levels()
-    found, rms = fit_am_am(a, rapp_amplitude(a, HIGH["gain"], HIGH["v_sat"], HIGH["smooth"]))
-    assert rms < 1e-4
-    for name in ("gain", "v_sat", "smooth"):
-        assert found[name] == pytest.approx(HIGH[name], rel=1e-3)
+@pytest.mark.parametrize("case", [HIGH, LOW], ids=["sharp", "soft"])
+def test_am_am_fit_recovers_its_curve(case):
+    _, a = input_levels(-40, -3, 0.5)
+    found, rms = fit_am_am(a, curve(a, case))
+    assert rms < 2e-3
+    assert found["gain"] == pytest.approx(case["gain"], rel=1e-3)
+    assert found["v_sat"] == pytest.approx(case["v_sat"], rel=0.02)
+    assert np.allclose(curve(a, found), curve(a, case), rtol=2e-4)
 
 
-def test_rapp_fit_keeps_the_p1db_of_a_noisy_curve():
-    pin, a = input_levels()
-    out = rapp_amplitude(a, HIGH["gain"], HIGH["v_sat"], HIGH["smooth"])
-    noisy = out * 10 ** (np.random.default_rng(7).normal(0, 0.01, len(a)) / 20)
-    found, _ = fit_am_am(a, noisy)
-    refit = 20 * np.log10(rapp_amplitude(a, **found)) - 20 * np.log10(np.sqrt(2 * 50 * 1e-3))
+def test_am_am_is_flat_at_small_signal_and_bounded():
+    # A third-order onset: 40 dB under the soft knee the gain lies within 1e-4 dB of its small-signal value, 20 dB
+    # under it within 0.01 dB.
+    a = np.array([3e-4, 3e-3, 1e3])
+    gain_db = 20 * np.log10(curve(a, LOW) / a / LOW["gain"])
+    assert abs(gain_db[0]) < 1e-4 and 1e-3 < abs(gain_db[1]) < 1e-2
+    assert curve(a, LOW)[2] < LOW["v_sat"]
+
+
+def test_am_am_smoothness_is_held_at_one_or_more():
+    # Rapp's curve with p = 0.57 sits 0.15 dB under its gain where the fit begins, so the fit may not choose it.
+    _, a = input_levels(-40, -3, 0.5)
+    soft_rapp = 16 * a / (1 + (16 * a / 4.1) ** 1.14) ** (1 / 1.14)
+    found, _ = fit_am_am(a, soft_rapp)
+    assert found["smooth"] >= 1 and 0 < found["soft"] < 0.5
+
+
+def test_am_am_fit_keeps_the_p1db_of_a_noisy_curve():
+    pin, a = input_levels(-40, -3, 0.5)
+    out = curve(a, LOW)
+    # 0.01 dB of noise on every reading above the two reference levels
+    noise_db = np.concatenate([[0, 0], np.random.default_rng(7).normal(0, 0.01, len(a) - 2)])
+    found, _ = fit_am_am(a, out * 10 ** (noise_db / 20))
+    refit = 20 * np.log10(curve(a, found)) - 20 * np.log10(np.sqrt(2 * 50 * 1e-3))
     true = 20 * np.log10(out) - 20 * np.log10(np.sqrt(2 * 50 * 1e-3))
-    assert p1db(pin, refit, 10)[1] == pytest.approx(p1db(pin, true, 10)[1], abs=0.05)
+    assert p1db(pin, refit, 2)[1] == pytest.approx(p1db(pin, true, 2)[1], abs=0.05)
 
 
-def test_rapp_fit_of_a_linear_curve_fails():
+def test_am_am_fit_short_of_three_db_of_compression_fails():
+    _, a = input_levels(-40, -3, 0.5)
+    out = curve(a, HIGH)
+    keep = 20 * np.log10(HIGH["gain"] * a / out) < 2.5
+    with pytest.raises(MeasureError):
+        fit_am_am(a[keep], out[keep])
+
+
+def test_am_am_fit_of_a_linear_curve_fails():
     _, a = input_levels()
     with pytest.raises(MeasureError):
         fit_am_am(a, 20 * a)
 
 
-@pytest.mark.parametrize("spoil", ["nan", "short", "negative", "shape"])
-def test_rapp_fit_of_garbled_readings_fails(spoil):
-    _, a = input_levels()
-    out = rapp_amplitude(a, HIGH["gain"], HIGH["v_sat"], HIGH["smooth"])
+@pytest.mark.parametrize("spoil", ["nan", "short", "negative", "shape", "falling"])
+def test_am_am_fit_of_garbled_readings_fails(spoil):
+    _, a = input_levels(-40, -3, 0.5)
+    out = curve(a, HIGH)
     if spoil == "nan":
         out[40] = np.nan
     elif spoil == "short":
         a, out = a[:10], out[:10]
     elif spoil == "negative":
         out[3] = -out[3]
-    else:
+    elif spoil == "shape":
         out = out[:-1]
+    else:
+        a, out = a[::-1], out[::-1]
     with pytest.raises(MeasureError):
         fit_am_am(a, out)
+
+
+def test_solver_that_runs_out_of_iterations_fails():
+    with pytest.raises(MeasureError):
+        least_squares(lambda x: np.array([x[0] - 1e6, x[1] + 1e6]), np.array([0.0, 0.0]), iterations=2)
+
+
+def test_solver_returns_at_a_true_minimum():
+    x, rms = least_squares(lambda x: np.array([x[0] - 3.0, 2 * (x[1] + 1.0), 1.0]), np.array([0.0, 0.0]))
+    assert x == pytest.approx([3.0, -1.0], abs=1e-6)
+    assert rms == pytest.approx(1 / np.sqrt(3), rel=1e-6)
 
 
 @pytest.mark.parametrize("case", [HIGH, LOW], ids=["lagging", "leading"])
@@ -93,42 +139,6 @@ def test_saleh_fit_of_garbled_readings_fails():
     phase[5] = np.inf
     with pytest.raises(MeasureError):
         fit_am_pm(a, phase)
-
-
-# EFFICIENCY
-def readings_with(pdc1=0.02, pdc2=0.1, inter_db=-4.0, gain2_db=16.0):
-    pin = np.linspace(-20, 0, 201)
-    pout = pin + 26
-    p_out1 = 1e-3 * 10 ** ((pout - gain2_db) / 10)
-    return dict(pin_dbm=pin, pout_dbm=pout, phase_rad=np.zeros_like(pin), p_out1_w=p_out1,
-                p_in2_w=p_out1 * 10 ** (inter_db / 10), pdc1_w=np.full_like(pin, pdc1), pdc2_w=np.full_like(pin, pdc2),
-                pdc_all_w=np.full_like(pin, pdc1 + pdc2 + 0.005))
-
-
-def test_efficiency_of_known_stages():
-    found = ld_model.efficiency(readings_with(), -14.0)
-    pout = 1e-3 * 10 ** 1.2
-    assert found["e2_pct"] == pytest.approx(100 * pout / 0.1)
-    assert found["e1_pct"] == pytest.approx(100 * pout / 10 ** 1.6 / 0.02)
-    assert found["g2_db"] == pytest.approx(16.0)
-    assert found["etot_pct"] == pytest.approx(100 * pout / 0.12)
-    assert found["etot_formula_pct"] == pytest.approx(found["etot_pct"])
-    assert found["eff_whole_pct"] == pytest.approx(100 * pout / 0.125)
-    assert found["p_out1_dbm"] - found["p_in2_dbm"] == pytest.approx(4.0)
-
-
-def test_efficiency_tells_the_stages_apart():
-    one = ld_model.efficiency(readings_with(pdc1=0.02, pdc2=0.1), -14.0)
-    other = ld_model.efficiency(readings_with(pdc1=0.1, pdc2=0.02), -14.0)
-    assert other["e2_pct"] == pytest.approx(5 * one["e2_pct"])
-    assert other["e1_pct"] == pytest.approx(one["e1_pct"] / 5)
-
-
-def test_efficiency_with_a_reversed_probe_fails():
-    readings = readings_with()
-    readings["p_out1_w"] = -readings["p_out1_w"]
-    with pytest.raises(MeasureError):
-        ld_model.efficiency(readings, -14.0)
 
 
 # CORE WITH PROBES
@@ -193,7 +203,7 @@ def test_model_follows_its_equations_in_each_mode(model_image, mode, case):
     swept = ld_model.model_sweep(image, folder, mode, -30.0, -4.0)
     assert swept["pin_dbm"][0] == pytest.approx(-30.0) and swept["pin_dbm"][-1] == pytest.approx(-4.0)
     a = ld_model.amplitude(swept["pin_dbm"])
-    expected = rapp_amplitude(a, case["gain"], case["v_sat"], case["smooth"])
+    expected = curve(a, case)
     assert np.allclose(ld_model.amplitude(swept["pout_dbm"]), expected, rtol=1e-5)
     assert np.allclose(swept["phase_rad"], saleh_phase(a, case["phase"], case["phi_sat"], case["a_phi"]), atol=1e-6)
 
@@ -206,7 +216,7 @@ def test_model_envelope_run_keeps_the_input_phase(model_image, tmp_path):
                                                      f"+out={tmp_path / 'out.txt'}"])
     out = ld_model.read_envelope(tmp_path / "out.txt", 4)
     a = abs(samples[0])
-    gain = rapp_amplitude(a, HIGH["gain"], HIGH["v_sat"], HIGH["smooth"]) / a
+    gain = curve(a, HIGH) / a
     rotation = np.exp(1j * saleh_phase(a, HIGH["phase"], HIGH["phi_sat"], HIGH["a_phi"]))
     assert np.allclose(out, samples * gain * rotation, rtol=1e-6)
 
@@ -245,5 +255,222 @@ def test_model_with_one_mode_not_fitted_still_runs_the_other(tmp_path):
     image = ld_model.compile_model(tmp_path, tmp_path / "ld_model_params.sv")
     swept = ld_model.model_sweep(image, tmp_path, "high", -30.0, -10.0)
     a = ld_model.amplitude(swept["pin_dbm"])
-    assert np.allclose(ld_model.amplitude(swept["pout_dbm"]), rapp_amplitude(a, HIGH["gain"], HIGH["v_sat"], HIGH["smooth"]),
+    assert np.allclose(ld_model.amplitude(swept["pout_dbm"]), curve(a, HIGH),
                        rtol=1e-5)
+
+
+# ACLR OF THE MODEL
+MODEL_PARAMS = Path(__file__).resolve().parents[1] / "model" / "ld_model_params.sv"
+
+
+def high_line(lines, name):
+    found = [k for k, line in enumerate(lines) if line.split("=")[0].split() == ["localparam", "real", f"{name}_HIGH"]]
+    assert len(found) == 1, f"{name}_HIGH is not in the params package once"
+    return found[0]
+
+
+def high_value(text, name):
+    lines = text.splitlines()
+    return float(lines[high_line(lines, name)].split("=")[1].split(";")[0])
+
+
+def with_high(text, **values):
+    """The params package with these high-mode parameters replaced."""
+    lines = text.splitlines()
+    for name, value in values.items():
+        lines[high_line(lines, name)] = f"  localparam real {name}_HIGH = {value!r};"
+    return "\n".join(lines) + "\n"
+
+
+def mean_output_dbm(out):
+    return 10 * np.log10(np.mean(np.abs(out) ** 2) / 100 / 1e-3)
+
+
+def run_model_aclr(folder, params):
+    image = ld_model.compile_model(folder, params)
+    return ld_model.model_aclr(image, folder, 20 * np.log10(high_value(params.read_text(), "GAIN")))
+
+
+def record_outputs(folder):
+    count = ld_model.ACLR_CHIPS * 16
+    return [ld_model.read_envelope(folder / f"aclr_{k}_out.txt", count) for k in range(1, len(ld_model.ACLR_SEEDS) + 1)]
+
+
+@pytest.fixture(scope="module")
+def fitted_aclr(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("aclr_fitted")
+    return folder, run_model_aclr(folder, MODEL_PARAMS)
+
+
+def test_model_aclr_settles_every_record_at_the_mean_output(fitted_aclr):
+    folder, found = fitted_aclr
+    outputs = record_outputs(folder)
+    assert len(outputs) == 5
+    for out in outputs:
+        assert mean_output_dbm(out) == pytest.approx(8.0, abs=0.01)
+        # The crest of QPSK puts the peak well above the mean, so a search on the peak would miss here.
+        assert 10 * np.log10(np.max(np.abs(out) ** 2) / np.mean(np.abs(out) ** 2)) > 2.0
+    assert found["aclr_pout_dbm"] == pytest.approx(8.0, abs=0.01)
+
+
+def test_model_aclr_is_the_worst_of_the_records(fitted_aclr):
+    folder, found = fitted_aclr
+    sides = np.array([ld_model.aclr(out, 16 * 3.84e6) for out in record_outputs(folder)])
+    assert len(np.unique(np.round(sides, 6), axis=0)) == 5
+    assert found["aclr_dbc"] == pytest.approx(np.max(sides), abs=1e-9)
+    holder = np.argmax(np.max(sides, axis=1))
+    assert (found["aclr_lower_dbc"], found["aclr_upper_dbc"]) == pytest.approx(tuple(sides[holder]), abs=1e-9)
+
+
+def test_compressed_model_reads_above_a_linear_one(fitted_aclr, tmp_path):
+    _, found = fitted_aclr
+    # A saturation far above the output, no soft compression and no AM-PM leave the model linear, so it reads the
+    # undistorted floor.
+    linear = with_high(MODEL_PARAMS.read_text(), VSAT=1e3, SOFT=0.0, PHI_SAT=0.0)
+    (tmp_path / "ld_model_params.sv").write_text(linear)
+    floor = run_model_aclr(tmp_path, tmp_path / "ld_model_params.sv")
+    records = (ld_model.qpsk_envelope(ld_model.ACLR_CHIPS, seed) for seed in ld_model.ACLR_SEEDS)
+    undistorted = max(max(ld_model.aclr(*record)) for record in records)
+    assert floor["aclr_dbc"] == pytest.approx(undistorted, abs=0.05)
+    assert np.isfinite(found["aclr_dbc"])
+    assert found["aclr_dbc"] > floor["aclr_dbc"] + 20
+
+
+@pytest.mark.parametrize("sides, holder", [([(-45.0, -40.0), (-38.0, -44.0)], 1), ([(-38.0, -44.0), (-45.0, -40.0)], 0),
+                                           ([(-41.0, -39.5), (-39.8, -42.0)], 0)])
+def test_worst_record_in_both_orders(sides, holder):
+    assert ld_model.worst_record(sides) == holder
+
+
+@pytest.mark.parametrize("sides", [[], [(-40.0, np.nan)], [(-40.0, -41.0, -42.0)], [-40.0, -41.0]])
+def test_worst_record_of_missing_or_garbled_readings_fails(sides):
+    with pytest.raises(MeasureError):
+        ld_model.worst_record(sides)
+
+
+def stand_in(ceiling_dbm):
+    """A run of the model replaced by 20 dB of gain into a limiter at ceiling_dbm, or by no output at all."""
+    def run(image, folder, name, args):
+        stem = name.removeprefix("model_")
+        samples = ld_model.read_envelope(folder / f"{stem}_in.txt", 2048)
+        if ceiling_dbm is None:
+            out = 0 * samples
+        else:
+            out = 10 * samples / np.sqrt(1 + (10 * np.abs(samples) / ld_model.amplitude(ceiling_dbm)) ** 2)
+        ld_model.write_envelope(folder / f"{stem}_out.txt", out)
+    return run
+
+
+def test_level_search_settles_a_compressing_model(tmp_path, monkeypatch):
+    monkeypatch.setattr(ld_model, "model_run", stand_in(12.0))
+    unit, _ = ld_model.qpsk_envelope(128, 1)
+    out, pin_dbm, pout_dbm = ld_model.settled_record(None, tmp_path, "aclr_1", unit, -12.0)
+    assert mean_output_dbm(out) == pytest.approx(8.0, abs=0.01)
+    assert pout_dbm == pytest.approx(mean_output_dbm(out))
+    assert pin_dbm > -12.0
+
+
+@pytest.mark.parametrize("ceiling_dbm, error", [(5.0, "did not reach"), (None, "no power")],
+                         ids=["saturates_below", "silent"])
+def test_level_search_that_cannot_reach_the_output_fails(tmp_path, monkeypatch, ceiling_dbm, error):
+    monkeypatch.setattr(ld_model, "model_run", stand_in(ceiling_dbm))
+    unit, _ = ld_model.qpsk_envelope(128, 1)
+    with pytest.raises(MeasureError, match=error):
+        ld_model.settled_record(None, tmp_path, "aclr_1", unit, -20.0)
+
+
+# STEPPED SWEEP
+def staircase(schedule, gain_db, step=12.8e-12, phase=0.4):
+    """A source and an output that follow a schedule, with the output at gain_db(pin) and a fixed phase."""
+    ends = ld_model.level_ends(schedule)
+    t = np.arange(0, ends[-1] + step / 2, step)
+    index = np.searchsorted(ends, t, side="right").clip(max=len(schedule) - 1)
+    pin = np.array([level for level, _ in schedule])[index]
+    source = 2 * ld_model.amplitude(pin)
+    out = ld_model.amplitude(pin + gain_db(pin))
+    table = {"time": t, "src": source * np.sin(2 * np.pi * F0 * t), "out": out * np.sin(2 * np.pi * F0 * t + phase)}
+    for name, amps in (("i_vcc1", 0.01), ("i_vcc2", 0.05), ("i_vcc", 0.062), ("i_vddl", 0.001)):
+        table[name] = np.full_like(t, amps)
+    return table
+
+
+@pytest.mark.parametrize("mode", ["high", "low"])
+def test_schedule_holds_each_level_its_time(mode):
+    schedule = ld_model.sweep_schedule(mode)
+    levels = np.array([level for level, _ in schedule])
+    assert schedule[0][1] == ld_model.T_FIRST and levels[1] == levels[0] + 1
+    assert all(hold == ld_model.MODES[mode]["hold"] for _, hold in schedule[1:])
+    assert np.all(np.diff(levels) > 0) and np.all(np.diff(levels[2:]) <= 2)
+    held = ld_model.hold_schedule(mode, -12.0, -11.0)
+    assert held == [(-12.0, 2 * ld_model.MODES[mode]["hold"]), (-11.0, 2 * ld_model.MODES[mode]["hold"])]
+    source = "\n".join(ld_model.tone_source([(-30.0, 20e-9), (-29.0, 20e-9), (-20.0, 20e-9)]))
+    assert "(time >= 2e-08 ? 1 : 0)" in source and "(time >= 4e-08 ? 9 : 0)" in source
+
+
+def test_level_readings_of_a_known_staircase():
+    schedule = [(-36.0, 20e-9), (-35.0, 20e-9), (-20.0, 20e-9), (-10.0, 20e-9)]
+    table = staircase(schedule, lambda pin: 26.0 - np.where(pin > -15, 3.0, 0.0), phase=-0.3)
+    found = ld_model.level_readings(table, schedule, 2.0, 1.2)
+    assert found["pin_dbm"] == pytest.approx([-36, -35, -20, -10], abs=0.03)
+    assert found["pout_dbm"] - found["pin_dbm"] == pytest.approx([26, 26, 26, 23], abs=1e-3)
+    assert found["phase_rad"] == pytest.approx(np.full(4, -0.3), abs=1e-3)
+    assert found["pdc1_w"] == pytest.approx(np.full(4, 0.02))
+    assert found["pdc2_w"] == pytest.approx(np.full(4, 0.1))
+    assert found["pdc_all_w"] == pytest.approx(np.full(4, 2.0 * 0.062 + 1.2 * 0.001))
+
+
+@pytest.mark.parametrize("spoil", ["short", "level"])
+def test_level_readings_of_a_cut_or_wrong_staircase_fail(spoil):
+    schedule = [(-36.0, 20e-9), (-35.0, 20e-9), (-20.0, 20e-9)]
+    table = staircase(schedule, lambda pin: 26.0 + 0 * pin)
+    if spoil == "short":
+        table = {name: values[: len(values) // 2] for name, values in table.items()}
+    else:
+        schedule = [(-36.0, 20e-9), (-35.0, 20e-9), (-21.0, 20e-9)]
+    with pytest.raises(MeasureError):
+        ld_model.level_readings(table, schedule, 2.0, 1.2)
+
+
+def test_bracket_finds_the_levels_around_the_compression_point():
+    pin = np.array([-36.0, -35.0, -20.0, -19.0, -18.0, -17.0])
+    assert ld_model.bracket(pin, -18.4) == (3, 4)
+    # A point on a level was found between that level and the one below it.
+    assert ld_model.bracket(pin, -18.0) == (3, 4)
+    with pytest.raises(MeasureError):
+        ld_model.bracket(pin, -16.0)
+
+
+def test_held_readings_move_p1db_by_their_own_change():
+    pin = np.concatenate([[-36.0, -35.0], np.arange(-20.0, -3.0, 1.0)])
+    gain = np.where(pin <= -10, 20.0, 20.0 - 0.5 * (pin + 10))
+    readings = dict(pin_dbm=pin, pout_dbm=pin + gain)
+    pin_1db = p1db(pin, pin + gain)[0]
+    assert pin_1db == pytest.approx(-8.0)
+    # The held readings lie 0.1 dB lower in gain, so the compression point falls from 11.0 to 10.8 dBm out.
+    held = dict(pin_dbm=np.array([-9.0, -8.0]), pout_dbm=np.array([10.4, 10.9]))
+    assert ld_model.held_p1db(readings, held, pin_1db) == pytest.approx(10.8, abs=1e-6)
+
+
+@pytest.mark.parametrize("text,step", [(".param vdd=2.0\n", 12.8e-12), (".param tstep=6.4p\n", 6.4e-12),
+                                       (".PARAM TSTEP = 25.6p\n", 25.6e-12)])
+def test_time_step_comes_from_the_header(tmp_path, text, step):
+    (tmp_path / "header.spice").write_text(text)
+    assert ld_model.time_step(tmp_path / "header.spice") == pytest.approx(step)
+
+
+def test_time_step_that_is_not_a_time_fails(tmp_path):
+    (tmp_path / "header.spice").write_text(".param tstep=fast\n")
+    with pytest.raises(MeasureError):
+        ld_model.time_step(tmp_path / "header.spice")
+
+
+# FITTED RANGE
+def test_model_warns_once_beyond_its_fitted_range(model_image):
+    folder, image = model_image
+    ld_model.model_sweep(image, folder, "high", -30.0, -10.0)
+    inside = (folder / "model_high.log").read_text()
+    assert "beyond the fitted range" not in inside
+    # HIGH's largest fitted input of 0.3 V is -0.46 dBm available.
+    ld_model.model_sweep(image, folder, "high", -30.0, 0.0)
+    beyond = (folder / "model_high.log").read_text()
+    assert beyond.count("beyond the fitted range") == 1

@@ -30,11 +30,30 @@ rload rfout 0 50
 xdut rfin rfout vcc vddl 0 iref atest mode_d ld_static_logic
 
 * SOLVER
-* KLU factors this circuit several times faster than Sparse, which can keep a poor pivot order from the
-* operating point. Both give the same time points, and figures within 1e-4 dB.
-.option klu
-.tran 12.8p {t_stop} 0 12.8p
+* Gear integration, the configuration's method, damps the 1.95 GHz path and so lowers the gain and moves
+* compression, so these decks integrate trapezoidally. Each deck sets tstep, its only step, so that a run at half of
+* it needs no edit (make convergence).
+.option method=trap
+.tran {tstep} {t_stop} 0 {tstep}
 .save v(src) v(rfout)
+
+* OPERATING POINT
+* KLU missed the operating point of p1db_low at tt, which ngspice's default solver finds. So the first pass solves
+* the point with the default solver, and scripts/op_nodesets writes a deck that includes this one with the point as
+* nodesets and KLU on. Sourced, that deck runs the transient and the control blocks below, and the first pass quits.
+.control
+if $?ld_klu_pass
+else
+  set ld_klu_pass
+  save all
+  op
+  set filetype=ascii
+  write op.raw
+  shell python3 $ROOT/scripts/op_nodesets op.raw klu.sp
+  source klu.sp
+  quit
+end
+.endc
 .control
 set stress_from = 0
 run

@@ -4,7 +4,6 @@ from . import MeasureError
 
 CHIP_RATE = 3.84e6
 ROLLOFF = 0.22
-BANDWIDTH = 3.84e6
 OFFSET = 5e6
 SEGMENT = 1024
 LEAST_BINS = 32
@@ -53,6 +52,9 @@ def qpsk_envelope(chips, seed, oversample=16, chip_rate=CHIP_RATE, rolloff=ROLLO
 
 # SPECTRUM
 def _checked(samples, sample_rate, segment):
+    # Refuse a real record rather than cast it, since its spectrum mirrors one side onto the other.
+    if not np.iscomplexobj(samples):
+        raise MeasureError("the record is real, not a complex envelope, so its two sides cannot be told apart")
     samples = np.asarray(samples, dtype=complex)
     if samples.ndim != 1:
         raise MeasureError(f"the record has shape {samples.shape}, not one row of samples")
@@ -89,33 +91,62 @@ def band_power(freqs, density, low, high):
     return float(np.sum(density * np.clip(overlap, 0, width)))
 
 
+# CHANNEL FILTER
+# The UTRA FDD specifications read each channel through a root-raised-cosine filter at the chip rate, so a
+# channel's power is the density weighted by the filter's power response, a raised cosine.
+def _flat_and_width(chip_rate, rolloff):
+    if not chip_rate > 0:
+        raise MeasureError(f"chip rate {chip_rate} Hz is not positive")
+    if not 0 < rolloff <= 1:
+        raise MeasureError(f"roll-off {rolloff} lies outside (0, 1]")
+    return (1 - rolloff) * chip_rate / 2, rolloff * chip_rate
+
+
+def rrc_energy(f, chip_rate=CHIP_RATE, rolloff=ROLLOFF):
+    """Integral of the power response |H|^2 from the centre to f Hz, odd in f; it tends to half the chip rate.
+
+    |H|^2 is 1 up to (1 - rolloff) chip_rate / 2 and falls as cos^2 over rolloff chip_rate from there."""
+    flat, width = _flat_and_width(chip_rate, rolloff)
+    f = np.asarray(f, dtype=float)
+    x = np.clip((np.abs(f) - flat) / width, 0, 1)
+    return np.sign(f) * (np.minimum(np.abs(f), flat) + width * (x / 2 + np.sin(np.pi * x) / (2 * np.pi)))
+
+
+def channel_power(freqs, density, centre, chip_rate=CHIP_RATE, rolloff=ROLLOFF):
+    """Power through the filter centred at centre Hz; each bin counts by the response's integral over its width."""
+    width = freqs[1] - freqs[0]
+    weight = (rrc_energy(freqs + width / 2 - centre, chip_rate, rolloff)
+              - rrc_energy(freqs - width / 2 - centre, chip_rate, rolloff))
+    return float(np.sum(density * weight))
+
+
 # ADJACENT CHANNEL
-def channel_powers(samples, sample_rate, bandwidth=BANDWIDTH, offset=OFFSET, segment=SEGMENT):
-    """Power of the lower adjacent, main and upper adjacent channels, rectangular, in units squared.
+def channel_powers(samples, sample_rate, chip_rate=CHIP_RATE, rolloff=ROLLOFF, offset=OFFSET, segment=SEGMENT):
+    """Power of the lower adjacent, main and upper adjacent channels through the filter, in units squared.
 
     The upper channel lies at positive frequency in numpy's FFT of the complex envelope."""
     if not sample_rate > 0:
         raise MeasureError(f"sample rate {sample_rate} Hz is not positive")
-    if offset + bandwidth / 2 >= sample_rate / 2:
+    flat, width = _flat_and_width(chip_rate, rolloff)
+    edge = offset + flat + width
+    if edge >= sample_rate / 2:
         raise MeasureError(
-            f"the adjacent channel reaches {(offset + bandwidth / 2) / 1e6:.3g} MHz, "
-            f"not below half the sample rate {sample_rate / 2e6:.3g} MHz")
-    if bandwidth * segment / sample_rate < LEAST_BINS:
+            f"the adjacent channel's filter reaches {edge / 1e6:.4g} MHz, "
+            f"not below half the sample rate {sample_rate / 2e6:.4g} MHz")
+    if chip_rate * segment / sample_rate < LEAST_BINS:
         raise MeasureError(
             f"a segment of {segment} samples at {sample_rate / 1e6:.4g} MHz "
             f"resolves a channel in fewer than {LEAST_BINS} bins")
     freqs, density = spectrum(samples, sample_rate, segment)
-    half = bandwidth / 2
-    lower = band_power(freqs, density, -offset - half, -offset + half)
-    main = band_power(freqs, density, -half, half)
-    upper = band_power(freqs, density, offset - half, offset + half)
+    lower, main, upper = (channel_power(freqs, density, centre, chip_rate, rolloff)
+                          for centre in (-offset, 0.0, offset))
     if not main > 0:
         raise MeasureError("the main channel holds no power")
     return lower, main, upper
 
 
-def aclr(samples, sample_rate, bandwidth=BANDWIDTH, offset=OFFSET, segment=SEGMENT):
-    """Lower and upper adjacent channel power against the main channel, in dBc."""
-    lower, main, upper = channel_powers(samples, sample_rate, bandwidth, offset, segment)
+def aclr(samples, sample_rate, chip_rate=CHIP_RATE, rolloff=ROLLOFF, offset=OFFSET, segment=SEGMENT):
+    """Lower and upper adjacent channel power against the main channel, each through the filter, in dBc."""
+    lower, main, upper = channel_powers(samples, sample_rate, chip_rate, rolloff, offset, segment)
     with np.errstate(divide="ignore"):
         return float(10 * np.log10(lower / main)), float(10 * np.log10(upper / main))

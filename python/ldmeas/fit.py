@@ -2,14 +2,21 @@ import numpy as np
 
 from . import MeasureError
 
-LEAST_POINTS = 20
+LEAST_POINTS = 10
 
 
 # CURVES
-def rapp_amplitude(a, gain, v_sat, smooth):
-    """Rapp's AM-AM curve: output amplitude for input amplitude a."""
+def am_am(a, gain, v_sat, smooth, a_soft, soft):
+    """Output amplitude for input amplitude a: a soft compression of the drive, then Rapp's limiter.
+
+        u     = G a (1 + (a / a_soft)^2)^(-q)
+        |out| = u / (1 + (u / Vsat)^(2p))^(1/(2p))
+
+    With p of 1 or more and q under 1/2 both terms compress as a^2 at small signal, so the gain is flat there, and
+    the output rises monotonically to Vsat."""
     a = np.asarray(a, dtype=float)
-    return gain * a / (1 + (gain * a / v_sat) ** (2 * smooth)) ** (1 / (2 * smooth))
+    u = gain * a * (1 + (a / a_soft) ** 2) ** (-soft)
+    return u / (1 + (u / v_sat) ** (2 * smooth)) ** (1 / (2 * smooth))
 
 
 def saleh_phase(a, phase, phi_sat, a_phi):
@@ -19,22 +26,30 @@ def saleh_phase(a, phase, phi_sat, a_phi):
 
 
 # SOLVER
-def least_squares(residual, x0, iterations=200, tolerance=1e-12):
+def least_squares(residual, x0, iterations=400, tolerance=1e-12, stationary=1e-9):
     """Levenberg-Marquardt on a residual vector, with a forward-difference Jacobian. Returns the parameters and the
-    residual's rms. A trial step whose residual is not finite is rejected like one that costs more."""
+    residual's rms. A trial step whose residual is not finite is rejected like one that costs more. A search that
+    runs out of iterations, or that can no longer lower the cost while a Gauss-Newton step still predicts a drop of
+    more than `stationary` of the cost, has not converged and raises."""
     with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
-        return _least_squares(residual, x0, iterations, tolerance)
+        return _least_squares(residual, x0, iterations, tolerance, stationary)
 
 
-def _least_squares(residual, x0, iterations, tolerance):
+def _jacobian(residual, x, r):
+    step_sizes = 1e-7 * np.maximum(np.abs(x), 1e-3)
+    return np.column_stack([(residual(x + np.eye(len(x))[k] * step_sizes[k]) - r) / step_sizes[k]
+                            for k in range(len(x))])
+
+
+def _least_squares(residual, x0, iterations, tolerance, stationary):
     x = np.asarray(x0, dtype=float)
     r = residual(x)
     cost = r @ r
+    if not np.isfinite(cost):
+        raise MeasureError("the fit's starting point gives no finite residual")
     damping = 1e-3
     for _ in range(iterations):
-        step_sizes = 1e-7 * np.maximum(np.abs(x), 1e-3)
-        jacobian = np.column_stack([(residual(x + np.eye(len(x))[k] * step_sizes[k]) - r) / step_sizes[k]
-                                    for k in range(len(x))])
+        jacobian = _jacobian(residual, x, r)
         normal = jacobian.T @ jacobian
         gradient = jacobian.T @ r
         while True:
@@ -46,13 +61,31 @@ def _least_squares(residual, x0, iterations, tolerance):
                 break
             damping *= 10
             if damping > 1e12:
+                # No step lowers the cost: a minimum only if Gauss-Newton predicts no drop either.
+                newton = np.linalg.lstsq(jacobian, -r, rcond=None)[0]
+                predicted = cost - np.sum((r + jacobian @ newton) ** 2)
+                if predicted > stationary * max(cost, 1e-30):
+                    raise MeasureError(f"the fit stalled with a predicted drop of {predicted / cost:.2g} of its cost")
                 return x, float(np.sqrt(cost / len(r)))
         improvement = cost - trial_cost
         x, r, cost = trial, trial_r, trial_cost
         damping = max(damping / 10, 1e-12)
         if improvement <= tolerance * max(cost, 1e-30):
-            break
-    return x, float(np.sqrt(cost / len(r)))
+            return x, float(np.sqrt(cost / len(r)))
+    raise MeasureError(f"the fit did not converge in {iterations} iterations")
+
+
+def best_fit(residual, starts):
+    """The lowest-cost converged fit of several starts; fails only if none converges."""
+    found, errors = [], []
+    for start in starts:
+        try:
+            found.append(least_squares(residual, start))
+        except MeasureError as error:
+            errors.append(str(error))
+    if not found:
+        raise MeasureError(f"no start of the fit converged: {errors[0]}")
+    return min(found, key=lambda result: result[1])
 
 
 def checked(a_in, y, what):
@@ -66,29 +99,43 @@ def checked(a_in, y, what):
         raise MeasureError(f"a {what} reading is not finite")
     if np.any(a_in <= 0):
         raise MeasureError("an input amplitude is not positive")
+    if np.any(np.diff(a_in) <= 0):
+        raise MeasureError("the input amplitudes do not rise")
     return a_in, y
 
 
 # FITS
-def fit_am_am(a_in, a_out, reference_points=10):
-    """Rapp's gain, saturation and smoothness fitted to output amplitudes, in dB. Returns them and the rms error in dB."""
+LEAST_COMPRESSION_DB = 3.0
+
+
+def am_am_parameters(x):
+    """The curve's parameters from the solver's free variables, which keep p at 1 or more and q between 0 and 1/2."""
+    return dict(gain=np.exp(x[0]), v_sat=np.exp(x[1]), smooth=1 + np.exp(x[2]), a_soft=np.exp(x[3]),
+                soft=0.5 / (1 + np.exp(-x[4])))
+
+
+def fit_am_am(a_in, a_out, reference_points=2):
+    """The AM-AM curve's gain, saturation, smoothness and soft compression fitted to output amplitudes, in dB.
+    Returns them and the rms error in dB. The readings must reach 3 dB of compression, so that saturation is
+    fitted rather than extrapolated."""
     a_in, a_out = checked(a_in, a_out, "AM-AM")
     if np.any(a_out <= 0):
         raise MeasureError("an output amplitude is not positive")
     measured_db = 20 * np.log10(a_out)
     gain0 = np.mean(a_out[:reference_points] / a_in[:reference_points])
     compression_db = 20 * np.log10(gain0 * a_in[-1] / a_out[-1])
-    if compression_db < 1:
-        raise MeasureError(f"the readings compress by only {compression_db:.2f} dB, too little to fit saturation")
+    if compression_db < LEAST_COMPRESSION_DB:
+        raise MeasureError(f"the readings compress by only {compression_db:.2f} dB, under the "
+                           f"{LEAST_COMPRESSION_DB:g} dB that a fit of saturation needs")
 
     def residual(x):
-        gain, v_sat, smooth = np.exp(x)
-        return 20 * np.log10(rapp_amplitude(a_in, gain, v_sat, smooth)) - measured_db
+        return 20 * np.log10(am_am(a_in, **am_am_parameters(x))) - measured_db
 
-    starts = [np.log([gain0, np.max(a_out) * factor, smooth]) for factor in (1.0, 1.5) for smooth in (0.7, 2.0)]
-    x, rms = min((least_squares(residual, start) for start in starts), key=lambda found: found[1])
-    gain, v_sat, smooth = np.exp(x)
-    return dict(gain=gain, v_sat=v_sat, smooth=smooth), rms
+    starts = [np.array([np.log(gain0), np.log(np.max(a_out) * factor), np.log(smooth), np.log(a_in[-1] * knee),
+                        np.log(soft / (0.5 - soft))])
+              for factor in (1.0, 1.5) for smooth in (0.1, 1.0) for knee, soft in ((0.3, 0.05), (1.0, 0.2))]
+    x, rms = best_fit(residual, starts)
+    return am_am_parameters(x), rms
 
 
 def fit_am_pm(a_in, phase_rad):
@@ -102,5 +149,5 @@ def fit_am_pm(a_in, phase_rad):
     shift = phase_rad[-1] - phase_rad[0]
     starts = [np.array([phase_rad[0], 2 * shift * factor, np.log(a_in[-1] * spread)])
               for factor in (0.5, 1.0, 2.0) for spread in (0.3, 1.0)]
-    x, rms = min((least_squares(residual, start) for start in starts), key=lambda found: found[1])
+    x, rms = best_fit(residual, starts)
     return dict(phase=x[0], phi_sat=x[1], a_phi=np.exp(x[2])), rms

@@ -18,11 +18,15 @@ def available_dbm(source_amplitude, resistance=Z0):
     return dbm(source_amplitude / 2, resistance)
 
 
+MAX_REFERENCE_SLOPE = 0.01
+
+
 def p1db(pin_dbm, pout_dbm, reference_points=2, max_step_db=1.5):
     """Input and output 1 dB compression points of a sweep with rising input; the gain of the first points is the reference.
 
-    The sweep may skip levels well below compression, but the two levels around the compression point must lie
-    within max_step_db, so that the straight line between them holds."""
+    The reference must be small-signal: its gain may change by at most MAX_REFERENCE_SLOPE dB a dB of input across
+    the reference points. The sweep may skip levels well below compression, but the two levels around the
+    compression point must lie within max_step_db, so that the straight line between them holds."""
     pin = np.asarray(pin_dbm, dtype=float)
     pout = np.asarray(pout_dbm, dtype=float)
     if pin.shape != pout.shape or len(pin) <= reference_points:
@@ -31,8 +35,11 @@ def p1db(pin_dbm, pout_dbm, reference_points=2, max_step_db=1.5):
         raise MeasureError("the input power does not rise through the sweep")
     gain = pout - pin
     small_signal = np.mean(gain[:reference_points])
-    if np.ptp(gain[:reference_points]) > 0.1:
-        raise MeasureError("the reference points are already compressing")
+    if reference_points < 2:
+        raise MeasureError("a reference needs two points or more to show that its gain is flat")
+    slope = (gain[reference_points - 1] - gain[0]) / (pin[reference_points - 1] - pin[0])
+    if abs(slope) > MAX_REFERENCE_SLOPE or np.ptp(gain[:reference_points]) > MAX_REFERENCE_SLOPE * np.ptp(pin[:reference_points]):
+        raise MeasureError(f"the reference's gain moves {slope:.4f} dB a dB, more than {MAX_REFERENCE_SLOPE} of small signal")
     below = np.nonzero(gain <= small_signal - 1)[0]
     if len(below) == 0:
         raise MeasureError(f"the sweep ends at {pin[-1]:.1f} dBm in before 1 dB of compression")

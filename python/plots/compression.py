@@ -37,7 +37,7 @@ def main():
     for column_index, (mode, title) in enumerate(MODES):
         gain_axis, phase_axis = axes[0, column_index], axes[1, column_index]
         for corner, folder in folders.items():
-            pin, gain, phase = curves(folder / f"transistors_{mode}.dat")
+            pin, gain, phase = curves(folder / f"transistors_sweep_{mode}.dat")
             model_pin, model_gain, model_phase = curves(folder / f"model_{mode}.dat")
             line, = gain_axis.plot(pin, gain, lw=1.5, label=f"{corner}, transistors")
             gain_axis.plot(model_pin, model_gain, "--", color=line.get_color(), lw=1, label=f"{corner}, model")
@@ -50,7 +50,7 @@ def main():
         for axis in (gain_axis, phase_axis):
             axis.grid(True, lw=0.3)
     axes[0, 0].legend(loc="lower left", fontsize=7)
-    fig.suptitle(f"{labels[0]}; {labels[1]}\ntransistors: {NETLIST}, ramped tone; model: fitted, in Icarus",
+    fig.suptitle(f"{labels[0]}; {labels[1]}\ntransistors: {NETLIST}, stepped tone, settled; model: fitted, in Icarus",
                  fontsize=9)
     fig.tight_layout()
     save(fig, arguments.png, "compression.py", labels)

@@ -49,8 +49,10 @@ Each logic output of ld_seq drives an sg13g2_buf_2 at transistor level before it
 ## Results
 
 Both stages are simulated as drawn and extracted (capacitance only, from Magic, with the MOS fingers merged back
-into the schematic's devices), and every other block from its schematic, in ngspice on the kit's models. No RF
-figure comes from a model. The sequencer's rows come from its own bench in Icarus, against the real-number model
+into the schematic's devices), and every other block from its schematic, in ngspice on the kit's models. The RF
+figures come from the transistors, except the model rows (model_op1db_high and aclr), which come from the
+real-number model fitted at the corner. The RF transients integrate trapezoidally, or with Gear at half the step
+where the logic's edges would make trapezoidal integration ring. The sequencer's rows come from its own bench in Icarus, against the real-number model
 of the bias path, and from its OpenROAD flow. Each was printed by the bench named beside it in one whole `make
 test` on a clean clone, over the corners of the lock (tt, slow_hot, slow_cold, fast_cold) and ten mismatch samples
 at tt. Where a row holds at several corners, the worst figure is given with its corner. `make test` leaves the full
@@ -96,9 +98,11 @@ blocks other than the stages stay schematics.
 The benches print more than their rows. The power bench reads stage 2 at 50.0 to 50.9 mA in high mode and 20.1
 to 20.4 mA in low mode over the four corners, and the DAC's legs keep at least 100 mV of Vsd above saturation
 (slow cold). The self-test's least window margin is 57 mV at tt. With vcc up and vddl absent both stages sit at
-their low-mode bias. Both planted circuit faults, the level shifter's outputs swapped at the DAC and mode_eff
-stuck high, fail selftest_typ as they must, and the planted layout fault (one stage-1 array unit drawn without
-its ballast) fails the block's LVS.
+their low-mode bias. Of the three planted circuit faults, the level shifter's outputs swapped at the DAC and
+mode_eff stuck high fail selftest_typ, and the DAC's reference diode drawn at twice its width fails
+model_op1db_high. The planted model fault (Rapp's exponent written 1/p where the form has 1/(2p)) fails
+model_p1db_high_typ, the agreement of model and transistors at tt. The planted layout fault (one stage-1 array unit
+drawn without its ballast) fails the block's LVS, and the planted logic fault fails logic_bench.
 
 Every row of the lock and of the project is met. The model bench's ramp reads the low mode's P1dB 0.3 to 0.4 dB
 above the stepped p1db_low bench, where the two should agree within 0.1 dB; this stands in signoff/pending, which
@@ -278,7 +282,7 @@ installation and pytest.
 | model/ | the real-number model of the whole driver: the bias and self-test path, the RF path's AM-AM and AM-PM, the top level with the sequencer's RTL, and the typical corner's fitted parameters (a generated file) |
 | flow/ | the sequencer's OpenROAD flow: configuration, constraints, hooks and the script that runs it |
 | benches/ | the decks that signoff runs; benches/blocks holds the block benches, which scripts/blocksim and scripts/crossings run |
-| python/ | the measurements that ngspice cannot make by itself (fundamental by DFT, settling, P1dB, K, window margins, loop gain), the merge of the extracted stages' MOS fingers, the sequencer bench's runner, the flow's report reader, the model bench (ramp, fit, ACLR) and the datasheet's plot scripts (python/plots) |
+| python/ | the measurements that ngspice cannot make by itself (fundamental by DFT, settling, P1dB, K, window margins, loop gain), the merge of the extracted stages' MOS fingers, the sequencer bench's runner, the flow's report reader, the model bench (settled stepped sweep, fit, ACLR), the efficiency bench and the datasheet's plot scripts (python/plots) |
 | signoff/ | the configurations (the whole driver, and each drawn stage), the locked limits and the pending list |
 | tests/ | pytest tests of the measurements and readers, the sequencer's benches in tests/logic, test inputs in tests/cases, planted faults in tests/faults |
 | doc/ | the datasheet, the design review, the design notes, the layout pictures and the datasheet's plots |
