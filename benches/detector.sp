@@ -44,6 +44,10 @@ xdut rfin rfout vcc vddl 0 iref atest mode_d mode_d ref_d sel0_d sel1_d en_d low
 * KLU missed the operating point of p1db_low at tt, which ngspice's default solver finds. So the first pass solves
 * the point with the default solver, and scripts/op_nodesets writes a deck that includes this one with the point as
 * nodesets and KLU on. Sourced, that deck runs the transient and the control blocks below, and the first pass quits.
+* KLU cannot add the diagonal element that a nodeset needs on a node that has none, as between two of the kit's
+* resistors, so every node has 1 Tohm to ground, which draws at most 2 pA. Both passes have it, so KLU starts from
+* the very point that it solves.
+.option rshunt=1e12
 .control
 if $?ld_klu_pass
 else

@@ -40,10 +40,13 @@ rload rfout 0 50
 xdut rfin rfout vcc vddl 0 iref mode test clk pass done atest ledge_drive
 
 * SOLVER
-* The deck keeps the configuration's Gear integration for the logic's edges. Its damping of the 1.95 GHz path moved
-* the low-mode gain by 0.06 dB from 6.4 to 3.2 ps at slow hot and by 0.02 dB from 3.2 to 1.6 ps, so the step is
-* 3.2 ps, 160 points a cycle (make convergence). tstep is the deck's only step, so a run at half of it needs no edit.
-.param tstep=3.2p
+* Gear integration, the configuration's method, damps the 1.95 GHz path, and at 6.4 ps it still read the low-mode
+* gain 0.06 dB low at slow hot. The deck integrates trapezoidally at 12.8 ps, which moved no figure by more than
+* 0.04 dB or 0.3% when the step was halved, at slow hot and fast cold, and read every figure within 0.04 dB of Gear
+* at 3.2 ps for about 60% of its CPU time (design notes). tstep is the deck's only step, so a run at half of it
+* needs no edit.
+.param tstep=12.8p
+.option method=trap
 .tran {tstep} {t_stop} 0 {tstep}
 .save v(src) v(rfout) v(mode)
 
@@ -51,6 +54,10 @@ xdut rfin rfout vcc vddl 0 iref mode test clk pass done atest ledge_drive
 * KLU missed the operating point of p1db_low at tt, which ngspice's default solver finds. So the first pass solves
 * the point with the default solver, and scripts/op_nodesets writes a deck that includes this one with the point as
 * nodesets and KLU on. Sourced, that deck runs the transient and the control blocks below, and the first pass quits.
+* KLU cannot add the diagonal element that a nodeset needs on a node that has none, as between two of the kit's
+* resistors, so every node has 1 Tohm to ground, which draws at most 2 pA. Both passes have it, so KLU starts from
+* the very point that it solves.
+.option rshunt=1e12
 .control
 if $?ld_klu_pass
 else

@@ -251,14 +251,15 @@ level held at the logic buffers' inputs. S21 is read at 1.95 GHz, S11 as its wor
      - below 1
      - sp_high, sp_low, make test
 
-Every gain figure in this datasheet (S21, and the modestep, compression and model benches) simulates the stages
-from Magic's extraction with each cascode's fingers merged back into the schematic's ten instances
-(python/merge_fingers.py), which keeps every extracted capacitor. The netlist extracted finger by finger reads
-about 0.8 dB less gain, 25.26 dB against 26.02 dB in a p1db_high run at tt (design notes, Extraction). Both runs
-used Gear integration at 12.8 ps, before the benches were converged, so the figures are low but their gap compares
-two netlists under one setting. The gap arises because the kit's PSP model adds gate capacitance at each finger's edges and the kit puts a fixed 35 ohm of gate resistance in
-every instance. The merged netlist models the cascodes as drawn, as multi-finger devices. Finger by finger, the
-low-mode S21 at slow hot was 19.70 dB (an AC run, which no integration affects), still over the 18 dB row.
+Every gain figure in this datasheet (S21, and the modestep, compression and model benches) simulates the stages from
+Magic's extraction with each cascode's fingers merged back into the schematic's ten instances
+(python/merge_fingers.py), which keeps every extracted capacitor. The netlist extracted finger by finger reads about
+0.8 dB less gain, 25.26 dB against 26.02 dB in a p1db_high run at tt (design notes, Extraction). Both runs used Gear
+integration at 12.8 ps, before the benches were converged, so the figures are low but their gap compares two
+netlists under one setting. The gap arises because the kit's PSP model adds gate capacitance at each finger's edges
+and the kit puts a fixed 35 ohm of gate resistance in every instance. The merged netlist models the cascodes as
+drawn, as multi-finger devices. Finger by finger, the low-mode S21 at slow hot was 19.70 dB (an AC run, which no
+integration affects), still over the 18 dB row.
 
 S22 is poor, about -2 dB across the band. The output match transforms the 50 ohm load to the drain load that gives
 the stage its P1dB, and is not a conjugate match of the stage's output. The specification sets no S22 limit. A
@@ -469,10 +470,10 @@ Detector
 ~~~~~~~~
 
 The detector bench holds the sequencer's done state in high mode, so the test mux puts vdet on atest, loaded by a
-tester's 10 pF. It steps the tone at rfin by 1 dB every 25 ns and reads atest at the end of each step. The error is
-the output power read back from vdet through the nominal transfer, which is this bench's own transfer at tt
-(benches/detector_curve.txt, made by ``make detector-curve``), less the true output power, untrimmed. At tt it is
-therefore near zero by construction. The detector is not characterised in low mode.
+tester's 10 pF. It steps the tone at rfin by 1 dB every 25 ns, from -28 to -13 dBm, and reads atest at the end of
+each step. The error is the output power read back from vdet through the nominal transfer, which is this bench's
+own transfer at tt (benches/detector_curve.txt, made by ``make detector-curve``), less the true output power,
+untrimmed. At tt it is therefore near zero by construction. The detector is not characterised in low mode.
 
 .. list-table::
    :header-rows: 1
@@ -499,18 +500,18 @@ therefore near zero by construction. The detector is not characterised in low mo
 
    * - Output power
      - vdet at atest
-   * - 0.0 dBm
-     - 139.9 mV
-   * - 2.0 dBm
-     - 177.5 mV
-   * - 3.9 dBm
-     - 226.6 mV
+   * - 0.1 dBm
+     - 141.2 mV
+   * - 2.1 dBm
+     - 179.2 mV
+   * - 4.0 dBm
+     - 228.9 mV
    * - 5.9 dBm
-     - 290.5 mV
+     - 293.2 mV
    * - 7.8 dBm
-     - 371.8 mV
-   * - 9.6 dBm
-     - 473.4 mV
+     - 375.3 mV
+   * - 9.7 dBm
+     - 477.6 mV
 
 .. figure:: detector.png
 

@@ -457,8 +457,8 @@ dB-linear ramp instead, and the first bullets below describe that bench.
   points. The tone held its first level for 10 ns and then ramped, and the output still showed the held level for
   a cycle or two after the input began to rise. The tone now ramps from the start, and the first 10 ns, while the
   matches ring up, are not read.
-* **Ramp against stepped sweep (the ramp bench).** The ramp and the p1db benches' stepped sweep (1 dB steps of 20 ns) were run on
-  the same tree (``signoff sim ... model --corner tt,slow_hot,slow_cold,fast_cold`` and ``signoff sim ...
+* **Ramp against stepped sweep (the ramp bench).** The ramp and the p1db benches' stepped sweep (1 dB steps of 20 ns)
+  were run on the same tree (``signoff sim ... model --corner tt,slow_hot,slow_cold,fast_cold`` and ``signoff sim ...
   p1db_high p1db_low --corner slow_hot,fast_cold``, plus p1db_high at tt). Both are transistor figures with the
   stages extracted.
 
@@ -537,6 +537,13 @@ dB-linear ramp instead, and the first bullets below describe that bench.
   up to -8 dBm in and fell by 4 degrees beyond, which Saleh's monotonic curve cannot follow (1.37 degrees rms
   over the whole sweep). The fit now takes the readings up to the first that is compressed by 3 dB or more
   (0.57 degrees rms), and the model warns once of an input beyond that range.
+* **The planted DAC fault left the fits without a limiter.** With the DAC's reference drawn twice as wide, stage 2
+  runs at half its current, and at slow_hot the high-mode sweep first ended at 2.95 dB of compression, so the bench
+  printed nothing and the fault went uncaught. With one more level at -2 dBm the sweep reached 3.8 dB, but the
+  readings showed only the soft compression, and the fit drove Vsat and p toward infinity and never converged. The
+  phase barely turned, and Saleh's a_phi ran away in the same way. The fit now holds Vsat between the largest
+  output read and four times it, p between 1 and 20, and a_phi between a hundredth of the largest input and four
+  times it. The good part's fits did not move, and the faulty sweep fits with 0.013 dB and 0.29 degrees rms.
 * **A longer step is not faster.** Trapezoidal integration with a 25.6 ps largest step took 238 s for the
   high-mode sweep at tt where 12.8 ps took 204 s, because the truncation error held the step near 13 ps anyway
   (30,487 time points against 37,579). The bench keeps 12.8 ps.
@@ -610,3 +617,96 @@ in the datasheet.
 * **The rows can fail.** In a run by hand in high mode with stage 1 loaded by a plain 50 ohm resistor in place of
   stage 2's impedance, E1 fell to 0.65% and the formula missed the core by 21.9%. The same code at a 6.4 ps step
   read 0.446% and 0.330% against 0.448% and 0.313% at 12.8 ps.
+
+Time step of the RF transients
+------------------------------
+
+Gear integration at 12.8 ps, 40 points a cycle, damped the RF path: the p1db decks read the low-mode gain at slow
+hot 0.31 dB low and its output P1dB 0.77 dB high. Every RF transient now integrates trapezoidally, and each deck's
+step is one parameter, tstep, so that ``signoff sim ... --at tstep=6.4p`` runs it at half the step. ``make
+convergence`` runs the deck benches at both steps at slow hot and fast cold and prints how far each figure moved
+(scripts/convergence). The model bench takes the step from the same parameter. The table gives the runs, one each,
+with the stages extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figure
+     - At the bench's step
+     - At half the step
+   * - p1db_high, 12.8 ps, slow_hot
+     - small-signal gain, output P1dB
+     - 23.685 dB, 11.222 dBm
+     - 23.706 dB, 11.233 dBm
+   * - p1db_high, 12.8 ps, fast_cold
+     - small-signal gain, output P1dB, peak Vce, peak Vds
+     - 27.974 dB, 12.564 dBm, 1.3022 V, 1.5707 V
+     - 27.965 dB, 12.583 dBm, 1.3021 V, 1.5692 V
+   * - p1db_low, 6.4 ps, slow_hot
+     - small-signal gain, output P1dB
+     - 20.121 dB, 6.110 dBm
+     - 20.136 dB, 6.107 dBm
+   * - p1db_low, 6.4 ps, fast_cold
+     - small-signal gain, output P1dB, peak Vce, peak Vds
+     - 26.946 dB, 6.382 dBm, 1.3029 V, 1.1616 V
+     - 26.944 dB, 6.382 dBm, 1.3030 V, 1.1611 V
+   * - modestep, 12.8 ps, slow_hot
+     - gain low, gain high, settling to high, to low
+     - 20.003 dB, 23.707 dB, 40.83 ns, 34.93 ns
+     - 20.042 dB, 23.719 dB, 40.73 ns, 34.92 ns
+   * - modestep, 12.8 ps, fast_cold
+     - gain low, gain high, settling to high, to low
+     - 26.647 dB, 27.919 dB, 11.70 ns, 30.27 ns
+     - 26.644 dB, 27.913 dB, 11.69 ns, 30.25 ns
+   * - detector, 12.8 ps, slow_hot
+     - error, output of the first level
+     - 0.292 dB, 0.614 dBm
+     - 0.303 dB, 0.646 dBm
+   * - detector, 12.8 ps, fast_cold
+     - error
+     - 0.166 dB
+     - 0.152 dB
+   * - model, 12.8 ps, slow_hot
+     - output P1dB high and low, small-signal gain high and low
+     - 11.183, 6.118 dBm, 23.696, 20.061 dB
+     - 11.204, 6.105 dBm, 23.714, 20.124 dB
+   * - model, 12.8 ps, fast_cold
+     - output P1dB high and low, small-signal gain high and low
+     - 12.513, 6.341 dBm, 27.990, 26.966 dB
+     - 12.532, 6.341 dBm, 27.981, 26.960 dB
+
+* **The low mode's small-signal gain at slow hot needs a shorter step.** At 12.8 ps it moves 0.063 dB when the
+  step is halved, in p1db_low (20.057 to 20.121 dB) and in the model bench, against 0.05 dB. Trapezoidal
+  integration is the bilinear transform, which evaluates the circuit at (2/h) tan(w h/2), about 4 MHz above
+  1.95 GHz at 40 points a cycle, and the low mode at slow hot has the steepest gain slope across the band. An AC run
+  of the same circuit reads 20.15 dB. p1db_low therefore runs at 6.4 ps, at about 1.5 times the CPU time. The model
+  bench read 20.094 dB at 10 ps against 20.132 dB at 5 ps, which passes, at 16% more CPU time (5.96 against 5.14
+  minutes at slow hot). CI cannot hold that with the settled sweeps at four corners and two faults, so the model
+  bench stays at 12.8 ps and its low-mode gain stands in signoff/pending as a first attempt. Its rows move far less
+  (P1dB 0.021 dB at most).
+* **Trapezoidal integration at 25.6 ps is neither converged nor cheaper.** p1db_high's output P1dB moved 0.067 dB
+  at slow hot against 12.8 ps, and the detector's error 0.050 dB at fast cold, for about the same CPU time, since
+  the truncation error holds the step near 13 ps anyway.
+* **Modestep does not need Gear.** A first cut kept Gear for modestep, whose co-simulated logic drives the
+  sg13g2_buf_2 cells with real edges, on the view that trapezoidal integration would ring there. Gear at 6.4 ps
+  still read the low-mode gain 0.063 dB under Gear at 3.2 ps at slow hot, and 3.2 ps cost 5.1 to 5.3 CPU minutes a
+  corner. Trapezoidal integration at 12.8 ps read every figure within 0.04 dB and 0.4% of Gear at 3.2 ps, with the
+  same peaks, in about 3.1 CPU minutes, and it moved less than 0.04 dB when halved (table).
+* **p1db_low's informational peaks at slow hot jump with P1dB.** The peaks are read over the two levels around P1dB,
+  so when P1dB crosses a level they are read over another pair, and they move 1 to 3%. This happened at slow hot in
+  low mode between 12.8 and 6.4 ps. The stress rows sit at fast cold, where the peaks moved 0.1% or less.
+* **The p1db benches' hold.** Each level is held 20 ns and its last 20 cycles read. Runs with every hold doubled
+  (``--at t_first=6e-08 --at t_step=4e-08``) moved output P1dB by -0.008 and -0.013 dB in high mode and by +0.015
+  and +0.012 dB in low mode (slow_hot, fast_cold).
+* **p1db_low at tt found no operating point under KLU.** The plain RF decks now solve the operating point with
+  ngspice's default solver in a first pass, and scripts/op_nodesets writes a deck that includes the running one
+  with that point as nodesets and KLU on, which the first pass then sources. KLU cannot place a nodeset on a node
+  with no diagonal element, as between two of the kit's resistors, so every node has 1 Tohm to ground in both
+  passes. ngspice's nodesets cannot be set from the control language, and switching to KLU within a run, snload and
+  optran all failed here. One run of p1db_high and p1db_low at tt and slow_cold (``signoff sim
+  signoff/ledge_drive.toml p1db_high p1db_low --corner tt,slow_cold``) reached every operating point. It read output
+  P1dB of 12.21 and 11.93 dBm in high mode and 6.28 and 5.51 dBm in low mode (tt, slow_cold).
+* **A 0.018 dB low reading of every sine.** The DFT interpolates linearly between time points, which reads a sine
+  0.018 dB low at 40 points a cycle and 0.005 dB low at 80. Gains are ratios and do not see it, but an absolute
+  level in dBm moves by 0.013 dB when the step is halved. This is part of the P1dB moves above.

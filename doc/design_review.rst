@@ -298,10 +298,11 @@ bench, the ACLR code and the datasheet. None changes the architecture. Each fix 
        gain 19.73 dB where Gear at 6.4 ps and trapezoidal integration at 12.8 ps both read 20.05 dB, and low-mode
        output P1dB 6.97 dBm where both read 6.20 dBm.
      - Serious
-     - Every RF transient bench integrates trapezoidally, or keeps Gear at half the step where the logic's edges
-       make trapezoidal integration ring. Each bench's step is one parameter, so a halved-step run needs no edit.
-     - ``make convergence``, which runs each RF bench at its step and at half its step at slow hot and fast cold.
-       Its figures are in the design notes.
+     - Every RF transient bench integrates trapezoidally, p1db_low at 6.4 ps and the others at 12.8 ps. Each
+       bench's step is one parameter, so a halved-step run needs no edit. The model bench's low-mode small-signal
+       gain at slow hot still moves 0.063 dB when the step is halved, and stands in signoff/pending.
+     - ``make convergence``, which runs each deck bench at its step and at half its step at slow hot and fast
+       cold, and the model bench's runs at both steps. The figures are in the design notes.
    * - M2
      - The model's agreement rows compared it with the 185 ns ramp that it was fitted to. That ramp read low-mode
        P1dB 0.31 to 0.38 dB above the stepped p1db_low bench, so the rows could not see the ramp's own lag.
@@ -354,8 +355,10 @@ bench, the ACLR code and the datasheet. None changes the architecture. Each fix 
    * - M8
      - p1db_low at tt did not reach its operating point under KLU.
      - Moderate
-     - The plain RF decks solve the operating point with ngspice's default solver first and hand it to KLU.
-     - p1db_high and p1db_low run once at tt and slow cold outside CI (design notes).
+     - The plain RF decks solve the operating point with ngspice's default solver first, and scripts/op_nodesets
+       hands it to the transient under KLU as nodesets, from the decks' shared includes.
+     - p1db_high and p1db_low run once at tt and slow cold outside CI (design notes), and at slow hot and fast
+       cold in every CI run.
    * - M9
      - The README said that no RF figure came from the model, and named two planted circuit faults where there
        were three. The datasheet compared DC power at P1dB with DC power without RF, left PHASE out of its

@@ -19,11 +19,11 @@ Z0 = 50.0
 
 # STEPPED TONE
 # Two reference levels deep in small signal, then steps of 1 dB over the range where any corner reaches 1 dB of
-# compression and of 2 dB outside it, up to 3 dB of compression or more at every corner. The first level lasts
-# T_FIRST, while the matches ring up, and every later level the mode's hold, and each is read over the READ_CYCLES
-# at its end. After a step the gain settles within about 10 ns in high mode, while the low mode's bias rings for
-# about 20 ns. A second, short run holds the two levels around P1dB for twice as long, and the change of P1dB that
-# it gives shows that the sweep is settled.
+# compression and of 2 dB outside it, up to 3 dB of compression or more at every corner, and in high mode with stage
+# 2 at half its current. The first level lasts T_FIRST, while the matches ring up, and every later level the mode's
+# hold, and each is read over the READ_CYCLES at its end. After a step the gain settles within about 10 ns in high
+# mode, while the low mode's bias rings for about 20 ns. A second, short run holds the two levels around P1dB for
+# twice as long, and the change of P1dB that it gives shows that the sweep is settled.
 T_FIRST = 16e-9
 READ_CYCLES = 10
 REFERENCE_LEVELS = 2
@@ -35,7 +35,7 @@ def plan(reference, *runs):
 
 
 MODES = {
-    "high": dict(level=1, hold=14e-9, levels=plan(-36.0, (-20.0, -18.0, 2.0), (-17.0, -8.0, 1.0), (-6.0, -4.0, 2.0))),
+    "high": dict(level=1, hold=14e-9, levels=plan(-36.0, (-20.0, -18.0, 2.0), (-17.0, -8.0, 1.0), (-6.0, -2.0, 2.0))),
     "low": dict(level=0, hold=20e-9, levels=plan(-40.0, (-26.0, -22.0, 2.0), (-21.0, -12.0, 1.0), (-10.0, -4.0, 2.0))),
 }
 TSTEP = 12.8e-12

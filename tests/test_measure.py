@@ -494,3 +494,207 @@ def test_detector_curve_round_trip(tmp_path, capsys, monkeypatch):
     assert ld_post.main() == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["error_db"]) == pytest.approx(0.0, abs=0.01)
+
+
+# OPERATING POINT AND CONVERGENCE SCRIPTS
+def script(name):
+    from importlib.machinery import SourceFileLoader
+    from importlib.util import module_from_spec, spec_from_loader
+    loader = SourceFileLoader(name, str(Path(__file__).resolve().parents[1] / "scripts" / name))
+    module = module_from_spec(spec_from_loader(name, loader))
+    loader.exec_module(module)
+    return module
+
+
+op_nodesets = script("op_nodesets")
+convergence = script("convergence")
+
+OP_RAW = """Title: * run at tt
+Date: today
+Plotname: Operating Point
+Flags: real
+No. Variables: 4
+No. Points: 1
+Variables:
+\t0\tv(xdut.xcore.s1_out)\tvoltage
+\t1\tv(n.xdut.xq1.nnpn13g2#bi)\tvoltage
+\t2\tv(iref)\tvoltage
+\t3\tvvcc#branch\tcurrent
+Values:
+ 0\t1.986
+\t0.91
+\t0.78
+\t-0.025
+"""
+
+
+def test_klu_deck_sets_circuit_nodes_only(tmp_path):
+    (tmp_path / "op.raw").write_text(OP_RAW)
+    deck = tmp_path / "run.sp"
+    deck.write_text("* run\n.control\nif $?ld_klu_pass\nelse\n  set ld_klu_pass\nend\n.endc\n")
+    (tmp_path / "other.sp").write_text("* another deck\n")
+    running = op_nodesets.running_deck(tmp_path, tmp_path / "klu.sp")
+    text = op_nodesets.klu_deck(running, op_nodesets.circuit_nodesets(tmp_path / "op.raw"))
+    lines = text.splitlines()
+    assert lines[1] == f".include {deck.resolve()}"
+    assert ".nodeset v(xdut.xcore.s1_out)=1.986" in lines and ".nodeset v(iref)=0.78" in lines
+    assert not any("#" in line for line in lines)
+    assert lines[-2:] == [".option klu", ".end"]
+
+
+def test_klu_deck_needs_one_running_deck(tmp_path):
+    with pytest.raises(MeasureError, match="found 0"):
+        op_nodesets.running_deck(tmp_path, tmp_path / "klu.sp")
+    for name in ("a.sp", "b.sp"):
+        (tmp_path / name).write_text(".control\nset ld_klu_pass\n.endc\n")
+    with pytest.raises(MeasureError, match="found 2"):
+        op_nodesets.running_deck(tmp_path, tmp_path / "klu.sp")
+    # The deck it writes is never taken for the running one.
+    (tmp_path / "b.sp").rename(tmp_path / "klu.sp")
+    assert op_nodesets.running_deck(tmp_path, tmp_path / "klu.sp") == tmp_path / "a.sp"
+
+
+def test_klu_deck_of_garbled_operating_point_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.sp").write_text(".control\nset ld_klu_pass\n.endc\n")
+    (tmp_path / "op.raw").write_text(OP_RAW.replace("\t0.78\n", ""))
+    monkeypatch.setattr(sys, "argv", ["op_nodesets", str(tmp_path / "op.raw"), str(tmp_path / "klu.sp")])
+    assert op_nodesets.main() == 1
+    assert "Error: op_nodesets" in capsys.readouterr().err
+    assert not (tmp_path / "klu.sp").exists()
+    with pytest.raises(MeasureError):
+        op_nodesets.circuit_nodesets(tmp_path / "absent.raw")
+
+
+def test_convergence_reads_the_step_that_a_deck_sets_last():
+    deck = ".param t_first=30n\n.param mode_level=0 tstep=12.8p\n.tran {tstep} {t_stop} 0 {tstep}\n"
+    assert convergence.deck_step(deck, "deck") == pytest.approx(12.8e-12)
+    assert convergence.deck_step(deck + ".param tstep=6.4e-12\n", "run.sp") == pytest.approx(6.4e-12)
+    assert convergence.spice_number("25.6ps") == pytest.approx(25.6e-12)
+    with pytest.raises(convergence.ConvergenceError):
+        convergence.deck_step(".tran 12.8p 100n\n", "deck")
+    with pytest.raises(convergence.ConvergenceError):
+        convergence.spice_number("fast")
+
+
+def test_convergence_figures_of_echo_meas_and_post_lines():
+    log = "\n".join(["vds_run             =  1.082363e+00 at=  5.437461e-08", "vce_run_peak_v = 1.15899",
+                     "No. of Data Rows : 5633", "peak = 0.6", "peak = 0.7", "Note: gmin = 1e-12 stepping",
+                     "op1db_dbm = 6.96561"])
+    assert convergence.figures_of(log) == {"vds_run": pytest.approx(1.082363), "vce_run_peak_v": pytest.approx(1.15899),
+                                           "peak": pytest.approx(0.7), "op1db_dbm": pytest.approx(6.96561)}
+
+
+def test_convergence_limits_in_db_and_in_percent():
+    base = {"op1db_dbm": 6.20, "gain_ss_db": 20.04, "settle_low_ns": 34.0, "vce_peak_v": 1.000}
+    for half, over in (({"op1db_dbm": 6.26, "gain_ss_db": 20.00, "settle_low_ns": 34.3, "vce_peak_v": 1.005}, {"op1db_dbm"}),
+                       ({"op1db_dbm": 6.16, "gain_ss_db": 20.04, "settle_low_ns": 33.5, "vce_peak_v": 0.98},
+                        {"settle_low_ns", "vce_peak_v"})):
+        for first, second in ((base, half), (half, base)):
+            rows = convergence.compare(first, second)
+            assert {row[0] for row in rows if row[5]} == over
+    moves = {row[0]: row[3] for row in convergence.compare(base, {**base, "op1db_dbm": 6.24, "vce_peak_v": 1.02})}
+    assert moves["op1db_dbm"] == pytest.approx(0.04) and moves["vce_peak_v"] == pytest.approx(0.02)
+
+
+def test_convergence_of_missing_figures_fails(tmp_path):
+    with pytest.raises(convergence.ConvergenceError, match="only one"):
+        convergence.compare({"gain_ss_db": 20.0, "op1db_dbm": 6.2}, {"gain_ss_db": 20.0})
+    with pytest.raises(convergence.ConvergenceError, match="no figure"):
+        convergence.compare({}, {})
+    with pytest.raises(convergence.ConvergenceError, match="found 0"):
+        convergence.run_folder(tmp_path, "p1db_low")
+
+
+def test_convergence_refuses_a_run_at_another_step(tmp_path):
+    (tmp_path / "run.sp").write_text(".param tstep=12.8p\n.tran {tstep} 1n\n.param tstep=6.4e-12\n")
+    (tmp_path / "run.log").write_text("gain_ss_db = 20.04\n")
+    (tmp_path / "post.log").write_text("op1db_dbm = 6.2\n")
+    assert convergence.run_figures(tmp_path, 6.4e-12) == {"gain_ss_db": 20.04, "op1db_dbm": 6.2}
+    with pytest.raises(convergence.ConvergenceError, match="not 1.28e-11"):
+        convergence.run_figures(tmp_path, 12.8e-12)
+
+
+# MODE STEP FROM LOW MODE AND DETECTOR LEVELS
+def modestep_table_from_low(path, gain_low, gain_high, tau_high, tau_low, first=40e-9, window=110e-9):
+    t = uneven_time(first + 2 * window)
+    to_high, to_low = first, first + window
+    source = 0.035 * np.cos(2 * np.pi * F0 * t)
+    high = 0.0175 * 10 ** (gain_high / 20)
+    low = 0.0175 * 10 ** (gain_low / 20)
+    envelope = np.where(t < to_high, low, np.where(
+        t < to_low, high + (low - high) * np.exp(-(t - to_high) / tau_high),
+        low + (high - low) * np.exp(-(t - to_low) / tau_low)))
+    mode = np.where((t > to_high) & (t < to_low), 1.08, 0.0)
+    write_table(path / "modestep.dat", {"time": t, "src": source, "out": envelope * np.cos(2 * np.pi * F0 * t + 1.0), "mode": mode})
+    return high, low
+
+
+@pytest.mark.parametrize("gain_low, gain_high", [(20.0, 23.0), (23.0, 20.0)])
+def test_modestep_figures_of_a_run_from_low_mode(tmp_path, capsys, monkeypatch, gain_low, gain_high):
+    high, low = modestep_table_from_low(tmp_path, gain_low, gain_high, 8e-9, 15e-9)
+    monkeypatch.setattr(sys, "argv", ["ld_post", "modestep", "--folder", str(tmp_path)])
+    assert ld_post.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(figures) == {"gain_low_db", "gain_high_db", "gain_low_again_db", "settle_high_ns", "settle_low_ns"}
+    assert float(figures["gain_low_db"]) == pytest.approx(gain_low, abs=0.02)
+    assert float(figures["gain_high_db"]) == pytest.approx(gain_high, abs=0.02)
+    assert float(figures["gain_low_again_db"]) == pytest.approx(gain_low, abs=0.02)
+    assert float(figures["settle_high_ns"]) == pytest.approx(1e9 * expected_settle(low, high, 8e-9), abs=1.2)
+    assert float(figures["settle_low_ns"]) == pytest.approx(1e9 * expected_settle(high, low, 15e-9), abs=1.2)
+
+
+def test_modestep_with_a_third_change_fails(tmp_path, monkeypatch):
+    modestep_table_from_low(tmp_path, 20.0, 23.0, 8e-9, 15e-9)
+    table = read_table(tmp_path / "modestep.dat")
+    mode = np.where(table["time"] > 250e-9, 1.08, table["mode"])
+    write_table(tmp_path / "modestep.dat", {**table, "mode": mode})
+    monkeypatch.setattr(sys, "argv", ["ld_post", "modestep", "--folder", str(tmp_path)])
+    assert ld_post.main() == 1
+
+
+def test_modestep_moving_before_the_change_to_high_fails(tmp_path, monkeypatch):
+    modestep_table_from_low(tmp_path, 20.0, 23.0, 8e-9, 15e-9)
+    table = read_table(tmp_path / "modestep.dat")
+    drift = np.where(table["time"] < 40e-9, 1 + 0.3 * table["time"] / 40e-9, 1.0)
+    write_table(tmp_path / "modestep.dat", {**table, "out": table["out"] * drift})
+    monkeypatch.setattr(sys, "argv", ["ld_post", "modestep", "--folder", str(tmp_path)])
+    assert ld_post.main() == 1
+
+
+@pytest.mark.parametrize("before, after, tau", [(1.0, 2.0, 12e-9), (2.0, 0.8, 7e-9), (1.0, 1.3, 20e-9)])
+def test_modestep_settling_is_placed_between_cycles(before, after, tau):
+    t = uneven_time(300e-9)
+    envelope = np.where(t < 50e-9, before, after + (before - after) * np.exp(-np.maximum(t - 50e-9, 0) / tau))
+    out = envelope * np.cos(2 * np.pi * F0 * t + 0.3)
+    fine = ld_post.settle_ns(t, out, 50e-9, t[-1])
+    ends, amplitudes = cycle_amplitudes(t, out, F0, 50e-9, t[-1])
+    coarse = 1e9 * settle_time(ends, amplitudes, 50e-9, ld_post.SETTLED_CYCLES, ld_post.SETTLE_TOL_DB)
+    assert fine == pytest.approx(1e9 * expected_settle(before, after, tau), abs=0.3)
+    assert coarse <= fine < coarse + 1e9 / F0
+
+
+def test_modestep_settling_still_moving_fails():
+    t = uneven_time(200e-9)
+    out = (1 + t / 200e-9) * np.cos(2 * np.pi * F0 * t)
+    with pytest.raises(MeasureError):
+        ld_post.settle_ns(t, out, 20e-9, t[-1])
+
+
+@pytest.mark.parametrize("shift", [-0.03, 0.03])
+def test_detector_names_every_level_wherever_the_range_ends(tmp_path, capsys, monkeypatch, shift):
+    pouts = np.arange(-1.0, 12.0, 1.0) + shift
+    t = uneven_time(25e-9 * len(pouts))
+    index = np.minimum((t // 25e-9).astype(int), len(pouts) - 1)
+    out = np.sqrt(2 * 50 * 1e-3 * 10 ** (pouts / 10))
+    write_table(tmp_path / "detector.dat", {
+        "time": t, "src": (1 + 0.5 * index) * np.cos(2 * np.pi * F0 * t),
+        "out": out[index] * np.cos(2 * np.pi * F0 * t), "atest": 0.2 + 0.03 * pouts[index]})
+    curve = tmp_path / "curve.txt"
+    curve.write_text("".join(f"{p} {0.2 + 0.03 * p + 0.03}\n" for p in np.arange(-2.0, 13.0, 2.0)))
+    monkeypatch.setattr(ld_post, "CURVE", curve)
+    monkeypatch.setattr(sys, "argv", ["ld_post", "detector", "--folder", str(tmp_path)])
+    assert ld_post.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(figures) == {f"level{k}_{name}" for k in range(13) for name in ("pout_dbm", "vdet_v")} | {"error_db"}
+    assert float(figures["level11_pout_dbm"]) == pytest.approx(10.0 + shift, abs=0.03)
+    assert float(figures["error_db"]) == pytest.approx(1.0, abs=0.03)

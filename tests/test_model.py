@@ -474,3 +474,22 @@ def test_model_warns_once_beyond_its_fitted_range(model_image):
     ld_model.model_sweep(image, folder, "high", -30.0, 0.0)
     beyond = (folder / "model_high.log").read_text()
     assert beyond.count("beyond the fitted range") == 1
+
+
+def test_am_am_fit_of_soft_compression_without_a_limiter_settles_within_bounds():
+    # A stage at half its bias: 3.8 dB of soft compression and no limiter in sight. The fit holds Vsat and p at
+    # their bounds instead of driving them toward infinity.
+    _, a = input_levels(-40, -3, 0.5)
+    out = 8.3 * a * (1 + (a / 0.12) ** 2) ** -0.26
+    found, rms = fit_am_am(a, out)
+    assert rms < 0.02
+    assert np.max(out) < found["v_sat"] <= 4 * np.max(out) and 1 <= found["smooth"] <= 20
+    assert np.all(np.isfinite(list(found.values())))
+
+
+def test_saleh_fit_of_a_phase_that_barely_turns_settles_within_bounds():
+    _, a = input_levels(-36, -2, 1.0)
+    phase = -0.75 + 0.05 * (a / a[-1]) ** 2 - 0.006 * (a / a[-1])
+    found, rms = fit_am_pm(a, phase)
+    assert 0.01 * a[-1] <= found["a_phi"] <= 4 * a[-1]
+    assert np.degrees(rms) < 0.5

@@ -19,7 +19,8 @@ catest atest 0 10p
 * compression the output settles within 0.02 dB in 10 ns of a step, so a step is 20 ns and its last 20 cycles
 * are read.
 .param t_first=30n t_step=20n
-.param t_stop={t_first + (levels - 1)*t_step}
+* No spaces in t_stop: signoff's check that a deck uses a parameter given with --at stops reading at a space.
+.param t_stop={t_first+(levels-1)*t_step}
 bsrc src 0 v = {sqrt(8*50*1e-3)}
 + * pow(10, (time < t_first ? pin_first : time < t_first + t_step ? pin_first + 1
 + : dense_first + floor((time - t_first)/t_step) - 1)/20)
@@ -41,6 +42,10 @@ xdut rfin rfout vcc vddl 0 iref atest mode_d ld_static_logic
 * KLU missed the operating point of p1db_low at tt, which ngspice's default solver finds. So the first pass solves
 * the point with the default solver, and scripts/op_nodesets writes a deck that includes this one with the point as
 * nodesets and KLU on. Sourced, that deck runs the transient and the control blocks below, and the first pass quits.
+* KLU cannot add the diagonal element that a nodeset needs on a node that has none, as between two of the kit's
+* resistors, so every node has 1 Tohm to ground, which draws at most 2 pA. Both passes have it, so KLU starts from
+* the very point that it solves.
+.option rshunt=1e12
 .control
 if $?ld_klu_pass
 else

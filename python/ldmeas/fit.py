@@ -108,10 +108,26 @@ def checked(a_in, y, what):
 LEAST_COMPRESSION_DB = 3.0
 
 
-def am_am_parameters(x):
-    """The curve's parameters from the solver's free variables, which keep p at 1 or more and q between 0 and 1/2."""
-    return dict(gain=np.exp(x[0]), v_sat=np.exp(x[1]), smooth=1 + np.exp(x[2]), a_soft=np.exp(x[3]),
-                soft=0.5 / (1 + np.exp(-x[4])))
+# The limiter's saturation lies between the largest output read and four times it, and its smoothness between 1
+# and 20. Where the readings show no limiter, as in a stage at half its bias, the fit would otherwise drive both
+# toward infinity and never settle.
+VSAT_SPAN = 4.0
+SMOOTH_MAX = 20.0
+
+
+def _bounded(x, low, high):
+    return low + (high - low) / (1 + np.exp(-np.clip(x, -700, 700)))
+
+
+def _unbounded(value, low, high):
+    return np.log((value - low) / (high - value))
+
+
+def am_am_parameters(x, a_top):
+    """The curve's parameters from the solver's free variables, which hold Vsat and p within their bounds and keep q
+    between 0 and 1/2. a_top is the largest output amplitude read."""
+    return dict(gain=np.exp(x[0]), v_sat=_bounded(x[1], a_top, VSAT_SPAN * a_top), smooth=_bounded(x[2], 1.0, SMOOTH_MAX),
+                a_soft=np.exp(x[3]), soft=_bounded(x[4], 0.0, 0.5))
 
 
 def fit_am_am(a_in, a_out, reference_points=2):
@@ -127,27 +143,34 @@ def fit_am_am(a_in, a_out, reference_points=2):
     if compression_db < LEAST_COMPRESSION_DB:
         raise MeasureError(f"the readings compress by only {compression_db:.2f} dB, under the "
                            f"{LEAST_COMPRESSION_DB:g} dB that a fit of saturation needs")
+    a_top = float(np.max(a_out))
 
     def residual(x):
-        return 20 * np.log10(am_am(a_in, **am_am_parameters(x))) - measured_db
+        return 20 * np.log10(am_am(a_in, **am_am_parameters(x, a_top))) - measured_db
 
-    starts = [np.array([np.log(gain0), np.log(np.max(a_out) * factor), np.log(smooth), np.log(a_in[-1] * knee),
-                        np.log(soft / (0.5 - soft))])
-              for factor in (1.0, 1.5) for smooth in (0.1, 1.0) for knee, soft in ((0.3, 0.05), (1.0, 0.2))]
+    starts = [np.array([np.log(gain0), _unbounded(a_top * factor, a_top, VSAT_SPAN * a_top),
+                        _unbounded(smooth, 1.0, SMOOTH_MAX), np.log(a_in[-1] * knee), _unbounded(soft, 0.0, 0.5)])
+              for factor in (1.2, 2.0) for smooth in (1.1, 2.0) for knee, soft in ((0.3, 0.05), (1.0, 0.2))]
     x, rms = best_fit(residual, starts)
-    return am_am_parameters(x), rms
+    return am_am_parameters(x, a_top), rms
+
+
+# Saleh's a_phi lies between a hundredth of the largest input read and four times it. Where the phase moves too little
+# over the readings to show its turn, the fit would otherwise drive a_phi and phi_sat toward infinity together.
+A_PHI_SPAN = (0.01, 4.0)
 
 
 def fit_am_pm(a_in, phase_rad):
     """Saleh's small-signal phase, phase shift and its amplitude fitted to output phases. Returns them and the rms
     error in radians."""
     a_in, phase_rad = checked(a_in, phase_rad, "AM-PM")
+    low, high = (span * a_in[-1] for span in A_PHI_SPAN)
 
     def residual(x):
-        return saleh_phase(a_in, x[0], x[1], np.exp(x[2])) - phase_rad
+        return saleh_phase(a_in, x[0], x[1], _bounded(x[2], low, high)) - phase_rad
 
     shift = phase_rad[-1] - phase_rad[0]
-    starts = [np.array([phase_rad[0], 2 * shift * factor, np.log(a_in[-1] * spread)])
+    starts = [np.array([phase_rad[0], 2 * shift * factor, _unbounded(a_in[-1] * spread, low, high)])
               for factor in (0.5, 1.0, 2.0) for spread in (0.3, 1.0)]
     x, rms = best_fit(residual, starts)
-    return dict(phase=x[0], phi_sat=x[1], a_phi=np.exp(x[2])), rms
+    return dict(phase=x[0], phi_sat=x[1], a_phi=_bounded(x[2], low, high)), rms

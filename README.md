@@ -51,13 +51,12 @@ Each logic output of ld_seq drives an sg13g2_buf_2 at transistor level before it
 Both stages are simulated as drawn and extracted (capacitance only, from Magic, with the MOS fingers merged back
 into the schematic's devices), and every other block from its schematic, in ngspice on the kit's models. The RF
 figures come from the transistors, except the model rows (model_op1db_high and aclr), which come from the
-real-number model fitted at the corner. The RF transients integrate trapezoidally, or with Gear at half the step
-where the logic's edges would make trapezoidal integration ring. The sequencer's rows come from its own bench in Icarus, against the real-number model
-of the bias path, and from its OpenROAD flow. Each was printed by the bench named beside it in one whole `make
-test` on a clean clone, over the corners of the lock (tt, slow_hot, slow_cold, fast_cold) and ten mismatch samples
-at tt. Where a row holds at several corners, the worst figure is given with its corner. `make test` leaves the full
-tables in build/signoff/NAME/spec/table.md, where the whole driver's rows read "on the schematic" because the
-blocks other than the stages stay schematics.
+real-number model fitted at the corner. The RF transients integrate trapezoidally. The sequencer's rows come from
+its own bench in Icarus, against the real-number model of the bias path, and from its OpenROAD flow. Each was
+printed by the bench named beside it in one whole `make test` on a clean clone, over the corners of the lock (tt,
+slow_hot, slow_cold, fast_cold) and ten mismatch samples at tt. Where a row holds at several corners, the worst
+figure is given with its corner. `make test` leaves the full tables in build/signoff/NAME/spec/table.md, where the
+whole driver's rows read "on the schematic" because the blocks other than the stages stay schematics.
 
 | Row | Figure | Corner | Limit | Bench |
 |---|---|---|---|---|
