@@ -553,8 +553,8 @@ dB-linear ramp instead, and the first bullets below describe that bench.
   1e-4 took 103 s, moved no level's gain by more than 0.008 dB and P1dB by 0.010 dB, and moved the phase by
   0.41 degrees at most, at the top of the sweep. 3e-4 took 95 s.
 
-The table gives the bench's figures at each corner from one run each (``signoff sim signoff/ledge_drive.toml model
---corner CORNER --samples 0 -j 1``), transistors with both stages extracted and the model in Icarus.
+The table gives the bench's figures at each corner from the whole run of ``make test`` on a clean clone that the
+README reports, transistors with both stages extracted and the model in Icarus.
 
 .. list-table::
    :header-rows: 1
@@ -566,37 +566,38 @@ The table gives the bench's figures at each corner from one run each (``signoff 
      - AM-AM fit rms, high and low
      - AM-PM fit rms, high and low
    * - tt
-     - 12.18, 11.97 dBm
-     - 6.29, 6.31 dBm
-     - 0.013, 0.014 dB
-     - 0.033, 0.016 dB
-     - 0.23, 0.54 deg
+     - 12.17, 11.96 dBm
+     - 6.28, 6.31 dBm
+     - 0.014, 0.014 dB
+     - 0.032, 0.016 dB
+     - 0.22, 0.54 deg
    * - slow_hot
-     - 11.19, 11.22 dBm
-     - 6.13, 6.21 dBm
+     - 11.18, 11.22 dBm
+     - 6.12, 6.20 dBm
      - 0.001, 0.002 dB
      - 0.002, 0.016 dB
-     - 0.17, 0.42 deg
+     - 0.16, 0.42 deg
    * - slow_cold
-     - 11.89, 11.87 dBm
-     - 5.50, 5.49 dBm
+     - 11.88, 11.86 dBm
+     - 5.48, 5.47 dBm
      - 0.020, 0.006 dB
      - 0.011, 0.031 dB
      - 0.25, 0.63 deg
    * - fast_cold
-     - 12.51, 12.43 dBm
+     - 12.51, 12.44 dBm
      - 6.34, 6.31 dBm
-     - 0.000, 0.024 dB
-     - 0.028, 0.014 dB
-     - 0.27, 0.57 deg
+     - 0.001, 0.024 dB
+     - 0.027, 0.014 dB
+     - 0.25, 0.57 deg
 
-The ramp read low-mode P1dB of 7.34 dBm at slow_hot and 7.05 dBm at fast_cold, against 6.13 and 6.34 dBm now. Most
+The ramp read low-mode P1dB of 7.34 dBm at slow_hot and 7.05 dBm at fast_cold, against 6.12 and 6.34 dBm now. Most
 of that difference is Gear's damping (design review M1), and the rest the ramp's lag.
 
-* **The planted model fault.** The fault rapp_exponent writes Rapp's exponent 1/p where the form has 1/(2p). With
-  the fit of the tt run above, the model's high-mode P1dB falls from 11.97 to 10.40 dBm against the transistors'
-  12.18 dBm, an error of 1.77 dB against the row's 0.5 dB. Low mode barely moves, because its limiter is sharp
-  (p near 9). The model_op1db_high row would not see it at tt, and the fault aims at the agreement row at tt.
+* **The planted model fault.** The fault rapp_exponent writes Rapp's exponent 1/p where the form has 1/(2p). In the
+  fault's run of make test the model's high-mode P1dB at tt fell from 11.96 to 10.40 dBm against the transistors'
+  12.17 dBm, an error of 1.76 dB against the row's 0.5 dB. Low mode barely moves, because its limiter is sharp
+  (p near 8). The fault aims at the agreement row at tt. In the DAC fault's run at slow_hot the transistors read a
+  high-mode P1dB of 6.55 dBm and the model 6.47 dBm, against the 10 dBm of model_op1db_high.
 
 Efficiency bench
 ----------------

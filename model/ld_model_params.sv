@@ -2,23 +2,23 @@
 // `make model-params` copies the typical corner's file into model/. Do not edit.
 package ld_model_params;
   // HIGH MODE
-  localparam real GAIN_HIGH = 20.3560032;  // small-signal voltage gain
-  localparam real VSAT_HIGH = 2.77054161;  // V, output saturation
-  localparam real SMOOTH_HIGH = 1.3048189;  // Rapp's smoothness, 1 or more
-  localparam real A_SOFT_HIGH = 0.120717047;  // V, input where soft compression starts
-  localparam real SOFT_HIGH = 0.224887922;  // exponent of the soft compression, under 1/2
-  localparam real PHASE_HIGH = -0.225073517;  // rad, small-signal phase
-  localparam real PHI_SAT_HIGH = -0.212868999;  // rad, AM-PM toward saturation
-  localparam real A_PHI_HIGH = 0.104322378;  // V, input at half of it
-  localparam real A_MAX_HIGH = 0.158328275;  // V, largest input fitted
+  localparam real GAIN_HIGH = 20.3610045;  // small-signal voltage gain
+  localparam real VSAT_HIGH = 2.77114249;  // V, output saturation
+  localparam real SMOOTH_HIGH = 1.30556546;  // Rapp's smoothness, 1 or more
+  localparam real A_SOFT_HIGH = 0.120598473;  // V, input where soft compression starts
+  localparam real SOFT_HIGH = 0.225880235;  // exponent of the soft compression, under 1/2
+  localparam real PHASE_HIGH = -0.224902324;  // rad, small-signal phase
+  localparam real PHI_SAT_HIGH = -0.22704946;  // rad, AM-PM toward saturation
+  localparam real A_PHI_HIGH = 0.108496416;  // V, input at half of it
+  localparam real A_MAX_HIGH = 0.158175309;  // V, largest input fitted
   // LOW MODE
-  localparam real GAIN_LOW = 16.2521524;  // small-signal voltage gain
-  localparam real VSAT_LOW = 1.52002929;  // V, output saturation
-  localparam real SMOOTH_LOW = 8.92850542;  // Rapp's smoothness, 1 or more
-  localparam real A_SOFT_LOW = 0.0381823264;  // V, input where soft compression starts
-  localparam real SOFT_LOW = 0.132573706;  // exponent of the soft compression, under 1/2
-  localparam real PHASE_LOW = -0.732382896;  // rad, small-signal phase
-  localparam real PHI_SAT_LOW = 0.444260505;  // rad, AM-PM toward saturation
-  localparam real A_PHI_LOW = 0.116759887;  // V, input at half of it
-  localparam real A_MAX_LOW = 0.125762578;  // V, largest input fitted
+  localparam real GAIN_LOW = 16.2530509;  // small-signal voltage gain
+  localparam real VSAT_LOW = 1.52761022;  // V, output saturation
+  localparam real SMOOTH_LOW = 8.3357406;  // Rapp's smoothness, 1 or more
+  localparam real A_SOFT_LOW = 0.0381735801;  // V, input where soft compression starts
+  localparam real SOFT_LOW = 0.132593088;  // exponent of the soft compression, under 1/2
+  localparam real PHASE_LOW = -0.73230889;  // rad, small-signal phase
+  localparam real PHI_SAT_LOW = 0.415435341;  // rad, AM-PM toward saturation
+  localparam real A_PHI_LOW = 0.112602903;  // V, input at half of it
+  localparam real A_MAX_LOW = 0.125634777;  // V, largest input fitted
 endpackage

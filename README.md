@@ -60,14 +60,14 @@ whole driver's rows read "on the schematic" because the blocks other than the st
 
 | Row | Figure | Corner | Limit | Bench |
 |---|---|---|---|---|
-| gain_high_typ, gain_low_typ | 26.1 dB, 23.9 dB | tt | at least 18 dB | modestep |
-| gain_high, gain_low | 23.7 dB, 19.9 dB | slow_hot | at least 18 dB | modestep |
-| settle_to_high, settle_to_low | 41 ns, 35 ns | slow_hot, tt | at most 200 ns | modestep |
+| gain_high_typ, gain_low_typ | 26.1 dB, 24.0 dB | tt | at least 18 dB | modestep |
+| gain_high, gain_low | 23.7 dB, 20.0 dB | slow_hot | at least 18 dB | modestep |
+| settle_to_high, settle_to_low | 40.8 ns, 35.3 ns | slow_hot, tt | at most 200 ns | modestep |
 | s21_high, s21_low | 23.7 dB, 20.1 dB (26.1 dB, 24.2 dB at tt) | slow_hot | at least 18 dB | sp_high, sp_low |
 | s11_high, s11_low | -11.4 dB, -11.5 dB | fast_cold | at most -10 dB | sp_high, sp_low |
 | k_high, k_low | 145, 71 | fast_cold | above 1 | sp_high, sp_low |
 | delta_high, delta_low | 0.887, 0.897 | fast_cold, slow_hot | below 1 | sp_high, sp_low |
-| op1db_high, op1db_low | 11.4 dBm, 7.0 dBm | slow_hot | at least 10 and 2 dBm | p1db_high, p1db_low |
+| op1db_high, op1db_low | 11.2 dBm, 6.1 dBm | slow_hot | at least 10 and 2 dBm | p1db_high, p1db_low |
 | vce_high, vce_low | 1.30 V, 1.30 V | fast_cold | at most 1.5 V | p1db_high, p1db_low |
 | vds_high, vds_low | 1.57 V, 1.16 V | fast_cold | at most 3.6 V | p1db_high, p1db_low |
 | pdc_high, pdc_low | 123.9 mW, 50.5 mW | tt | at most 150 and 60 mW | power |
@@ -84,10 +84,14 @@ whole driver's rows read "on the schematic" because the blocks other than the st
 | powerup_vce | 1.458 V | fast_cold | at most 1.5 V | powerup |
 | powerup_selftest | pass = 1 | fast_cold | pass = 1 | powerup |
 | detector_error (stretch) | 0.29 dB | slow_hot | at most 2.5 dB | detector |
-| model_p1db_high, model_p1db_low | 0.21 dB, 0.22 dB | fast_cold | at most 0.5 dB | model |
-| model_op1db_high | 11.45 dBm | slow_hot | at least 10 dBm | model |
-| efficiency_high, efficiency_low | 0%, 0% (Etot 13.7%, 9.2%) | tt | at most 5% | model |
-| aclr (stretch) | -40.7 dBc | slow_hot | at most -38 dBc | model |
+| model_p1db_high, model_p1db_low | 0.21 dB, 0.08 dB | tt, slow_hot | at most 0.5 dB | model |
+| model_p1db_high_typ | 0.21 dB | tt | at most 0.5 dB | model |
+| model_op1db_high | 11.22 dBm | slow_hot | at least 10 dBm | model |
+| model_hold_high, model_hold_low | 0.020 dB, 0.024 dB | slow_cold, fast_cold | at most 0.05 dB | model |
+| model_fit_high, model_fit_low | 0.032 dB, 0.031 dB rms | tt, slow_cold | at most 0.1 dB | model |
+| model_fit_phase_high, model_fit_phase_low | 0.25 deg, 0.63 deg rms | slow_cold | at most 1 deg | model |
+| efficiency_high, efficiency_low | 0.45%, 0.31% (Etot 13.09% and 7.59% by the formula, 13.03% and 7.56% simulated) | tt | at most 5% | efficiency |
+| aclr (stretch) | -39.8 dBc | slow_hot | at most -38 dBc | model |
 | logic_bench | 0 failures of 510 checks, on the RTL and on the routed netlist | none | 0 | logic |
 | logic_reset | 0 unknown output bits | none | 0 | logic |
 | setup_slow, hold_slow | 19.06 ns, 0.303 ns | the flow's slow corner | at least 0 | flow |
@@ -103,10 +107,12 @@ model_op1db_high. The planted model fault (Rapp's exponent written 1/p where the
 model_p1db_high_typ, the agreement of model and transistors at tt. The planted layout fault (one stage-1 array unit
 drawn without its ballast) fails the block's LVS, and the planted logic fault fails logic_bench.
 
-Every row of the lock and of the project is met. The model bench's ramp reads the low mode's P1dB 0.3 to 0.4 dB
-above the stepped p1db_low bench, where the two should agree within 0.1 dB; this stands in signoff/pending, which
-CI prints before it runs. The datasheet (doc/datasheet.rst) gives the results per mode and corner, the model,
-the efficiency and the production self-test.
+Every row of the lock and of the project is met. signoff/pending, which CI prints before it runs, lists what is
+not met yet. The model bench's low-mode small-signal gain at slow hot moves 0.063 dB when its step is halved, over
+the 0.05 dB that a converged RF figure may move (first attempt in the design notes). The drawn stages' current
+density, their ballasts built from unit resistors, stage 2's grounds, the drawn DAC and the band bank are not built
+yet. The datasheet (doc/datasheet.rst) gives the results per mode and corner, the model, the efficiency and the
+production self-test.
 
 ## Drawn core
 
@@ -238,37 +244,38 @@ requirements-doc.txt, is installed for it only).
 
 ## CPU time of the benches
 
-CPU time of one run at each corner in a whole `make test` on a clean clone, with both stages extracted, one ngspice
-thread a run and four runs at a time (`JOBS`, at most four, or the machine's cores if fewer). The table comes from
-the run before the sequencer's flow and bench were added, when the whole of `.ci/run` took 21 minutes and 71.2 CPU
-minutes (user plus sys of `time .ci/run`, empty HOME). Two clean-clone runs with the flow and the logic
-bench took 19 minutes and 64.7 CPU minutes, then 22 minutes and 78.5 CPU minutes. The first clean-clone run with
-the model bench and its fault took 28 minutes and 94.6 CPU minutes (93.5 user, 1.2 sys), against the 100 CPU minutes
-that CI must fit, and ended in SIGNOFF PASS for all three configurations. The model row was timed from its runs
-outside `make test`, four at a time.
-Clean-clone runs of nearly the same decks have varied by a tenth from run to run on this machine. The flow and
-logic rows were timed alone: the flow in one run from clean (74 s of user plus sys), the logic bench with `time`,
-and its fault's copy from the 64 s of wall time that its run took.
+The last whole run of `.ci/run` on a clean clone (empty HOME, ../shared beside it) took 23.5 minutes and 88.9 CPU
+minutes (87.9 user, 1.1 sys of `time .ci/run`), against the 100 CPU minutes and 30 minutes of wall time that CI
+must fit, and ended in SIGNOFF PASS for all three configurations with 290 pytest tests passed. It ran six runs at a
+time (`JOBS`, at most six, or the machine's cores if fewer), one ngspice thread a run. The run before it, with
+modestep on Gear at 3.2 ps and one fault not yet caught, took 26 minutes and 100.8 CPU minutes while other runs
+shared the machine. Clean-clone runs of nearly the same decks have varied by a tenth from run to run on this
+machine.
 
-| Bench | CPU of one run | Runs | CPU in all | What it simulates |
+The table gives each bench's time in that run, from its run folders' first and last files, so each figure is good
+to about 10%. Runs that share the machine with five others take longer than alone: the model bench took 4.3 to
+4.8 minutes a corner among the corners' runs and about 2 minutes in the fault runs at the end.
+
+| Bench | Time of one run | Runs | In all | What it simulates |
 |---|---|---|---|---|
-| model | 2.9 to 3.8 min | 4 and 1 for the fault | about 17 min | analog core on split stage supplies, an operating point and then a 185 ns ramped tone in each mode, then the fit, the model's sweeps and its ACLR run in Icarus |
-| modestep | 4.4 to 5.5 min | 4 | 19.2 min | whole IP with its logic, 320 ns of a 1.95 GHz tone at 40 points a cycle, mode high, low, high |
-| detector | 3.1 to 3.6 min | 4 | 13.3 min | analog core with the static mode level, 480 ns of 19 tone levels |
-| p1db_high, p1db_low | 2.3 to 3.4 min | 2 each | 11.3 min | analog core with the static mode level, two reference levels and 1 dB steps of 20 ns |
-| selftest | 0.6 to 0.9 min | 14 and 2 for the faults | 11.2 min | whole IP with its logic, 3.3 us without RF, on a 30 MHz clock |
-| selftest_iref_open, selftest_no_clock | 0.3 to 0.6 min | 4 each | 3.6 min | as selftest |
+| model | 4.3 to 4.8 min, about 2 min for a fault | 4 and 2 for the faults | 22.3 min | analog core on split stage supplies, a stepped tone in each mode and the two levels around P1dB held twice as long, then the fit, the model's sweeps and its ACLR in Icarus |
+| modestep | 2.3 min | 4 | 9.2 min | whole IP with its logic, 240 ns of a 1.95 GHz tone, mode low, high, low |
+| detector | 2.2 to 2.3 min | 4 | 9.0 min | analog core with the static mode level, 405 ns of 16 tone levels |
+| selftest | 0.6 to 0.7 min | 14 and 2 for the faults | 9.9 min | whole IP with its logic, 3.3 us without RF, on a 30 MHz clock |
+| p1db_low | 3.9 min | 2 | 7.8 min | analog core with the static mode level, two reference levels and 1 dB steps of 20 ns, at 6.4 ps |
+| efficiency | 4.2 min | 1 | 4.2 min | analog core and each stage alone at P1dB in each mode, and their small-signal runs |
+| p1db_high | 1.7 to 2.2 min | 2 | 3.9 min | as p1db_low, at 12.8 ps |
 | power | 0.2 min | 14 | 2.8 min | analog core, 1.3 us without RF, ramp and both modes |
-| loops | 0.5 to 1.1 min | 4 | 3.0 min | analog core, the two mirror loops by Tian's method in both modes |
-| powerup | 0.8 min | 1 | 0.8 min | whole IP with its logic, both supply orders, then the self-test |
-| sp_high, sp_low | 0.1 min | 4 each | 1.0 min | analog core, S-parameters from 0.1 to 10 GHz |
-| ld_stage1, ld_stage2 | 1.5 min each | 1 each | 3 min | DRC, LVS, extraction, the stage's loop at four corners, and the layout fault |
-| flow | 1.2 min | 1 | 1.2 min | the sequencer from RTL to routed GDS at two corners, run by the build; the bench then finds it up to date |
-| logic | 0.1 min, about 1 min for the fault (64 s of wall time) | 1 and 1 for the fault | about 1.1 min | the sequencer's bench and reset test in Icarus, on the RTL and the routed netlist; the fault's copy reruns the flow on its patched RTL |
+| loops | 0.4 to 1.0 min | 4 | 2.7 min | analog core, the two mirror loops by Tian's method in both modes |
+| selftest_iref_open, selftest_no_clock | 0.3 to 0.4 min | 4 each | 2.9 min | as selftest |
+| ld_stage1, ld_stage2 | about 1.5 min each | 1 each | about 3 min | DRC, LVS, extraction, the stage's loop at four corners, and the layout fault |
+| logic | 0.1 min, 1.1 min for the fault | 1 and 1 for the fault | 1.2 min | the sequencer's bench and reset test in Icarus, on the RTL and the routed netlist; the fault's copy reruns the flow on its patched RTL |
+| sp_high, sp_low | 0.1 min | 4 each | 0.9 min | analog core, S-parameters from 0.1 to 10 GHz |
+| powerup | 0.6 min | 1 | 0.6 min | whole IP with its logic, both supply orders, then the self-test |
+| flow | 0.1 min | 1 | 0.1 min | the sequencer from RTL to routed GDS at two corners, run by the build; the bench then finds it up to date |
 
-The figures come from the run folders' times in that run, so each is good to about 10%. The rest, about 2 CPU
-minutes, is the build (netlists, the Verilator model, the layouts and their extraction), the packages'
-installation and pytest.
+The rest, about 8 CPU minutes, is the build (netlists, the Verilator model, the flow, the layouts and their
+extraction), the packages' installation and pytest.
 
 ## Files
 
