@@ -240,7 +240,9 @@ benches/blocks/dac.sp tt`, after `make netlists`. `make crossings` runs every bl
 ranges, outside CI, and `make layout-plots` remakes the layout pictures in doc/ (generated files) from the drawn
 stages. `make model-params` runs the model bench at tt and copies its fit to model/ld_model_params.sv, and `make
 plots` remakes the datasheet's plots from the `signoff sim` runs that each script names (matplotlib, from
-requirements-doc.txt, is installed for it only).
+requirements-doc.txt, is installed for it only). `make convergence` runs each RF deck bench at its time step and
+at half of it, at slow hot and fast cold, outside CI, and fails where a figure moves more than 0.05 dB or 1%. The
+model bench runs at half its step with `signoff sim signoff/ledge_drive.toml model --at tstep=6.4p`.
 
 ## CPU time of the benches
 
