@@ -10,7 +10,8 @@ from ldmeas import MeasureError
 from ldmeas.aclr import aclr, qpsk_envelope
 from ldmeas.fit import fit_am_am, fit_am_pm
 from ldmeas.rf import available_dbm, dbm, p1db, worst
-from ldmeas.spice import instance_nodes, logical_lines, nodeset_lines, run_ngspice, subckt_span, write_deck
+from ldmeas.spice import (instance_nodes, logical_lines, nodeset_lines, run_ngspice, spice_number, subckt_span,
+                          write_deck)
 from ldmeas.tone import cycle_mean, phasor
 from ldmeas.waveform import column, read_table
 
@@ -408,9 +409,9 @@ def time_step(header):
         words = line.lower().replace("=", " ").split()
         if len(words) == 3 and words[:2] == [".param", "tstep"]:
             try:
-                return float(words[2].rstrip("s").replace("p", "e-12"))
-            except ValueError:
-                raise MeasureError(f"{header}: tstep {words[2]} is not a time") from None
+                return spice_number(words[2])
+            except MeasureError as error:
+                raise MeasureError(f"{header}: tstep: {error}") from None
     return TSTEP
 
 

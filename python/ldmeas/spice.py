@@ -11,6 +11,16 @@ NGSPICE_ERRORS = re.compile(
     r"no such (vector|command|device)|unable to open|could not find|cannot open|unknown (subckt|model)|"
     r"too (few|many) parameters|undefined parameter|is not a valid .* line", re.I | re.M)
 FIGURE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)\s*$", re.I | re.M)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(word):
+    """A SPICE number with its scale suffix and an optional unit s, as 12.8p or 6.4e-12."""
+    match = re.fullmatch(rf"({NUMBER})(meg|[fpnumkg])?s?", word.strip().lower())
+    if not match:
+        raise MeasureError(f"{word} is not a SPICE number")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
 
 
 # NETLIST
