@@ -76,3 +76,52 @@ def test_unmatched_or_garbled_fingers_fail(extracted):
 def test_missing_file_fails(tmp_path):
     assert merge_fingers.main([str(tmp_path / "none.spice"), str(tmp_path / "none.spice"), str(tmp_path / "out")]) == 1
     assert not (tmp_path / "out").exists()
+
+
+# PARALLEL DEVICES
+# Two legs in parallel, the second written with drain and source swapped, and a dummy with every terminal on vcc
+LEGS = """.subckt legs out g vcc
+XMA out g vcc vcc sg13_hv_pmos w=20u l=1.5u ng=2 m=1
+XMB vcc g out vcc sg13_hv_pmos w=10u l=1.5u ng=1 m=1
+.ends
+"""
+
+LEG_FINGERS = """.subckt legs out g vcc
+X0 out g vcc vcc sg13_hv_pmos ad=2p pd=1u as=4p ps=3u w=10u l=1.5u pre_layout=0
+X1 vcc g out vcc sg13_hv_pmos ad=4p pd=3u as=2p ps=1u w=10u l=1.5u pre_layout=0
+X2 out g vcc vcc sg13_hv_pmos ad=2p pd=1u as=4p ps=3u w=10u l=1.5u pre_layout=0
+X3 vcc vcc vcc vcc sg13_hv_pmos ad=2p pd=1u as=4p ps=3u w=10u l=1.5u pre_layout=0
+C0 g vcc 2f
+.ends
+"""
+
+
+def test_parallel_devices_share_their_fingers_by_width():
+    lines = merge_fingers.merged(LEGS, LEG_FINGERS).splitlines()
+    devices = {words[0]: words for words in (line.split() for line in lines if "sg13_hv_pmos" in line)}
+    # Each keeps its own name, and the dummy is dropped
+    assert sorted(devices) == ["XMA", "XMB"]
+    a = dict(word.split("=") for word in devices["XMA"][6:])
+    b = dict(word.split("=") for word in devices["XMB"][6:])
+    assert devices["XMA"][1:5] == ["out", "g", "vcc", "vcc"]
+    assert devices["XMB"][1:5] == ["vcc", "g", "out", "vcc"]
+    assert (a["ng"], b["ng"]) == ("2", "1")
+    # out gathers 2p + 2p + 2p = 6p of area and vcc 12p; XMA takes two thirds of each, XMB one third
+    assert merge_fingers.value(a["ad"]) == pytest.approx(4e-12)
+    assert merge_fingers.value(a["as"]) == pytest.approx(8e-12)
+    assert merge_fingers.value(b["as"]) == pytest.approx(2e-12)
+    assert merge_fingers.value(b["ad"]) == pytest.approx(4e-12)
+    assert merge_fingers.value(a["pd"]) == pytest.approx(2e-6)
+    assert merge_fingers.value(b["pd"]) == pytest.approx(3e-6)
+
+
+@pytest.mark.parametrize("extracted", [
+    LEG_FINGERS.replace("X2 out g vcc vcc sg13_hv_pmos ad=2p pd=1u as=4p ps=3u w=10u l=1.5u pre_layout=0\n", ""),
+    LEG_FINGERS.replace("X3 vcc vcc vcc", "X3 vcc g vcc"),
+    LEG_FINGERS.replace("as=2p ps=1u", "as=p2 ps=1u"),
+    LEG_FINGERS.replace(" g ", " h "),
+])
+def test_unmatched_or_garbled_parallel_groups_fail(extracted):
+    # In order: a finger missing from the group, a dummy that is not shorted, a garbled number, no group at all
+    with pytest.raises(MeasureError):
+        merge_fingers.merged(LEGS, extracted)
