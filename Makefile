@@ -17,7 +17,7 @@ MERGED := $(LAYOUTS:build/layout/%.gds=build/merged/%.spice)
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all netlists cosim flow layout merged straps layout-plots plots model-params deps main test pytest detector-curve crossings convergence inductance clean
+.PHONY: all netlists cosim flow layout merged layout-plots plots model-params deps main test pytest detector-curve crossings convergence clean
 
 all: netlists cosim flow layout merged
 
@@ -51,10 +51,6 @@ build/merged/%.spice: build/layout/%.gds build/netlist/%.spice python/merge_fing
 	sed '/^extracted = /d' signoff/$*.toml > build/extract/$*.toml
 	signoff extract build/extract/$*.toml $*
 	$(PYTHON) python/merge_fingers.py build/netlist/$*.spice build/extracted/$*.spice $@
-
-# Every strap of the drawn blocks against the kit's current density, measured on the built layouts.
-straps: $(LAYOUTS)
-	$(PYTHON) layout/straps.py
 
 # The pictures in doc/ are generated files; this target remakes them.
 layout-plots: $(LAYOUTS)
@@ -109,12 +105,10 @@ detector-curve: deps all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The straps are measured first, then each configuration in signoff/ is run whole, the drawn blocks first, and
-# pytest after them. A failure anywhere
+# Each configuration in signoff/ is run whole, the drawn blocks first, and pytest after them. A failure anywhere
 # fails the target, once everything has run.
 test: deps all
 	status=0; \
-	$(PYTHON) layout/straps.py || status=1; \
 	for config in $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG); do signoff run -j $(JOBS) $$config || status=1; done; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	exit $$status
@@ -127,10 +121,6 @@ crossings: deps netlists
 # every figure moved and fails where one moved more than 0.05 dB, or 1% for a voltage or a time.
 convergence: deps netlists cosim merged
 	scripts/convergence
-
-# sp_high and sp_low with the straps' estimated inductance and 0 to 0.3 nH on the IP's ground, outside CI.
-inductance: deps netlists cosim merged
-	scripts/inductance
 
 clean:
 	rm -rf build

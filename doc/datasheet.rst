@@ -110,17 +110,6 @@ Operating conditions
      - 1.95
      - 2.0
      - GHz
-   * - Inductance from gnd to the board's ground
-     -
-     -
-     - 0.1
-     - nH
-
-The ground connection is a condition of use. With 0.1 nH between the IP's gnd and the ground of the source and
-load, K stays above 1.08 at every frequency from 0.1 to 10 GHz at tt and fast cold, and S21 and S11 hold their
-rows. At 0.2 nH K falls to 0.47 in high mode at fast cold (``make inductance``, S-parameter runs on the extracted
-stages and DAC with the straps' estimated inductance; the compression and self-test benches were not run with
-ground inductance).
 
 vcc and vddl may rise in either order. With vcc up and vddl absent the part rests in low mode, with both stages at
 their low-mode bias. test must stay low while vddl rises and for two clocks after. Outside test mode the mode pin

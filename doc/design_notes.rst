@@ -368,6 +368,17 @@ an empty HOME:
   to 71.2 CPU minutes (21 minutes of wall time). The 24 self-test runs, which took about 40 CPU minutes, now take
   about 15.
 
+* **The repaired drawn core made CI half as slow again (first attempt).** We drew the repairs of the layout review
+  (straps within the kit's current density, reference and replica ballasts as strings of ten array units in both
+  stages, five ground pins and a split gate capacitor on stage 2) and the DAC, and every row held at tt. A
+  clean-clone run then took 143 CPU minutes and 37 minutes of wall time, against 85 and 23 before, and failed
+  three ways: the model bench's low-mode sweep at slow hot ended 2.86 dB into compression, short of the 3 dB that
+  its fit needs, the DAC fault's model run at slow hot found no operating point without KLU, and the time. modestep
+  at tt took 149 CPU seconds with the old stages, 166 with the new stage 2, 177 with the new stage 1 and 224 with
+  both. The stages' extracted netlists grew from 298 to 1,444 capacitors (stage 1) and 824 to 2,054 (stage 2),
+  and by 260 kit resistors in the strings. The repair is kept out of this release, and signoff/pending holds its
+  rows. The next attempt has to cut the strings' and straps' cost to the transients or find the time elsewhere.
+
 The README gives each bench's share. modestep, detector and the two compression benches are now 45 of the 71
 minutes.
 
@@ -437,373 +448,6 @@ Extraction
   on Metal5, with RB1 and C2 beside the row, at about 35 fF.
 * **Magic's extraction hung while the guard ring was not tied to gnd.** The ring is now strapped to the ground
   rail in both stages.
-
-Drawn core: current density, ballasts and grounds
--------------------------------------------------
-
-A reading of the two drawn stages against the kit's process specification (maximum current densities, 11 years at
-105 C) found straps over their limit, ratioed ballasts and one-ended grounds, none of which signoff checks. We
-repaired them and drew the bias DAC as the third block. The limits that we apply are Metal1 1 mA/um above 0.36 um
-of width and 0.36 mA below it, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um, 0.3 mA a contact,
-0.4 mA a Via1 to Via4 cut and 1.4 mA a TopVia1. Our notes quote them from the specification, which we could not
-open on this machine (no PDF reader), so two readings are ours. A contact bar, as the PCells draw at resistor
-heads and collectors, counts as the 0.16 um square contacts that its area holds. TopVia2 is held to TopVia1's
-limit. signoff/pending keeps both open.
-
-* **Stage 2's collector strips ran at 231% of their limit.** Each unit's 1.01 mA left through the PCell's 0.44 um
-  Metal1 strip, tapped at its top. A 1.58 um Metal2 strap now runs beside each strip with a via column along it
-  (51 cuts, a few at every emitter), so the strip carries about 0.18 mA by the two sheet resistances.
-* **Stage 1's straps.** The collector strip (91%) is strapped on Metal2 with a via pair at every emitter, the
-  emitter path (105%) is 2 um of Metal1, and the cascodes' 0.16 um strips (85%) are 0.5 um wide. The reading of
-  every strap found four more: the array rppd's bare 0.3 um head carried 0.45 mA sideways (126%), QD2's collector
-  strip 0.41 mA (92%), two single-cut taps 0.405 mA each (101%), and the references' and replicas' return ran
-  through the ring's 1.2 um side (76%). Each is widened or given more cuts.
-* **Stage 2's cascode strips ran at 94%.** The half of each 0.16 um strip next to its tap is strapped on 0.5 um of
-  Metal2, sources down into x and drains up into the drain bar, so no source strap runs beside a drain strap. The
-  worst Metal1 point now carries about 0.18 mA (50%).
-* **Ratioed ballasts.** The references' and replicas' ballasts were single resistors (stage 2 rppd w=1 l=2.75,
-  stage 1 rsil of 55.2 squares with a short rppd), whose end terms differ from the array's. The kit gives the end
-  resistance as a fixed term with no corner or mismatch, so its error would move the mirror ratio by a few percent
-  where no corner and no self-test can see it. Each reference and replica ballast is now ten of the array's own
-  unit resistors in series (stage 2 ten rppd w=4 l=0.93, stage 1 ten rsil w=1 l=4.3 and ten rppd w=8 l=0.93), in
-  the schematic and the layout. At tt stage 1's high-mode current went from 9.135 to 9.097 mA and its mode ratio
-  from 2.496 to 2.493.
-* **The whole driver's operating point stuck in gmin stepping with stage 2's ballast strings.** The inner nodes of
-  the fifty new rppd strings left ngspice's dynamic gmin, true gmin and source stepping without a solution in
-  sp_high and the loop benches, while the same strings as ideal resistors converged. rshunt=1e12 (1 Tohm from
-  every node to ground) in the configurations' options lets the operating point converge. sp_high at tt read the
-  same S21 to 0.003 dB as with single ballasts.
-* **Stage 2's ground, gate bar and input rail.** The one ground pin sat 351 um from the far end of the rail (about
-  0.064 nH of common emitter inductance by the estimate below). The rail now has five pins 90 um apart on
-  TopMetal1 (0.001 nH). C1 is ten 31.6 um plates, one over each cascode (15.03 pF as before), in place of four
-  plates at one end of the gate bar, about 466 um and 0.46 nH from the farthest cascode. The input rail is 3.6 um
-  wide and fed at its middle (about 5.5 ohm to the farthest unit, from 27). Stage 1's input is fed at its middle
-  too (17.6 ohm, from 34). At tt S21 fell 0.09 dB in high mode and 0.18 dB in low mode, since the wiring on x
-  rose by 317 fF, and stage 2's loop margin at fast cold went from 50.9 to 50.5 degrees.
-* **Stage 1's third dummy stays at slot 11.** Nine array, five replica and four reference units can't all stand
-  in mirrored pairs in 21 slots. The replica and reference centroids lie on the row's centre and the array's 0.11
-  of a pitch (2.8 um) from it. Orders with every centroid on the centre need array units side by side, which would
-  change the heating of the reference and replica units by their neighbours.
-* **The drawn DAC.** Its 60 PMOS units of 20 uA (MPREF, MP1A to MP1E and MP2A to MP2E, each 200 um in ten fingers
-  of 20 by 1.5 um) stand in two rows of 32 with a dummy at each end. Slot s of the upper row and slot 31 - s of the
-  lower hold the same device, so every device is centred on the array. The 42 NMOS units of 20 by 4 um stand in
-  one mirrored row with a dummy at each end. Each 20 um PMOS row needs an n-tap on both sides to meet LU.a. The
-  DAC-only bench (benches/blocks/dac_ratio.sp) reads a mode ratio of 2.49999 at every corner and 2.4916 to 2.5059
-  over ten mismatch samples, extracted.
-* **idet stepped 16% at each mode change with the DAC drawn.** The NMOS pbias rail ran beside the idet rail. The
-  rails are now reordered and 1.4 um apart, and idet steps 4.5% at tt (benches/blocks/dac.sp). The extracted pbias
-  and psw carry 1.5 and 1.2 pF of wiring against the 50 fF estimates, which moves the legs' 1% settling after a
-  change to high mode from 57.9 to 66.4 ns at tt.
-
-Ground and input inductance
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The extraction holds capacitance only. ``make inductance`` (scripts/inductance) runs sp_high and sp_low with an
-inductor in series with each stage's ground and input, estimated from the drawn straps at about 0.88 nH/mm, and
-with 0, 0.1, 0.2 and 0.3 nH between the IP's ground and the bench's. A rail split at its pins into arms fed from
-one end gives the units' mean voltage as the stage's current through L' x sum(n^2 x length) / (3 N^2) for n units on
-each arm and N in all, plus the lead from the pin. This gives 0.169 nH for stage 1's ground (one pin at the end of
-gnd_a), 0.001 nH for stage 2's (five pins), and 0.033 nH for each input rail (fed at its middle). ngspice takes
-every node named gnd for node 0, so the script keeps the IP's ground at node 0 and moves the bench's sources, ports
-and loads to a node joined to it by the ground inductance. The run below is of this release, outside CI.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Mode
-     - Corner
-     - IP ground
-     - S21 (dB)
-     - S11 max (dB)
-     - K min
-     - abs(Delta) max
-     - S-parameter rows
-   * - high
-     - tt
-     - none, no strap inductance
-     - 26.11
-     - -15.58
-     - 142.8
-     - 0.886
-     - hold
-   * - high
-     - tt
-     - 0
-     - 26.18
-     - -15.59
-     - 140.6
-     - 0.886
-     - hold
-   * - high
-     - tt
-     - 0.1 nH
-     - 26.19
-     - -16.68
-     - 1.603
-     - 0.886
-     - hold
-   * - high
-     - tt
-     - 0.2 nH
-     - 26.21
-     - -14.07
-     - 0.787
-     - 0.886
-     - fail (K)
-   * - high
-     - tt
-     - 0.3 nH
-     - 26.23
-     - -9.99
-     - 0.453
-     - 0.886
-     - fail (K, S11)
-   * - high
-     - fast_cold
-     - 0
-     - 28.12
-     - -11.35
-     - 134.2
-     - 0.887
-     - hold
-   * - high
-     - fast_cold
-     - 0.1 nH
-     - 28.38
-     - -11.45
-     - 1.082
-     - 0.887
-     - hold
-   * - high
-     - fast_cold
-     - 0.2 nH
-     - 28.63
-     - -10.06
-     - 0.467
-     - 0.886
-     - fail (K)
-   * - high
-     - fast_cold
-     - 0.3 nH
-     - 28.87
-     - -7.22
-     - 0.241
-     - 0.886
-     - fail (K, S11)
-   * - low
-     - tt
-     - 0
-     - 24.11
-     - -15.92
-     - 95.41
-     - 0.898
-     - hold
-   * - low
-     - tt
-     - 0.1 nH
-     - 23.81
-     - -18.71
-     - 1.778
-     - 0.887
-     - hold
-   * - low
-     - tt
-     - 0.2 nH
-     - 23.55
-     - -18.50
-     - 1.142
-     - 0.887
-     - hold
-   * - low
-     - tt
-     - 0.3 nH
-     - 23.31
-     - -15.15
-     - 0.778
-     - 0.887
-     - fail (K)
-   * - low
-     - fast_cold
-     - 0
-     - 27.13
-     - -11.49
-     - 63.25
-     - 0.892
-     - hold
-   * - low
-     - fast_cold
-     - 0.1 nH
-     - 26.98
-     - -12.08
-     - 1.157
-     - 0.886
-     - hold
-   * - low
-     - fast_cold
-     - 0.2 nH
-     - 26.84
-     - -11.72
-     - 0.641
-     - 0.886
-     - fail (K)
-   * - low
-     - fast_cold
-     - 0.3 nH
-     - 26.72
-     - -10.84
-     - 0.458
-     - 0.886
-     - fail (K)
-
-* The straps' own inductance moves S21 by 0.07 dB at most and leaves K above 60.
-* Ground inductance of the whole IP does not cost gain at 1.95 GHz. It closes a loop from the output through the
-  common ground back to the input, and K falls from over 60 to about 1.1 at 0.1 nH and below 1 from 0.2 nH, first
-  in high mode at fast cold. The S-parameter rows hold up to 0.1 nH, and the datasheet gives that as a condition
-  of use. We did not run the compression, mode-step or self-test benches with ground inductance.
-
-Current density table
-~~~~~~~~~~~~~~~~~~~~~
-
-``python3 layout/straps.py`` measures each strap of layout/straps.txt across its cut line in the built GDS, counts
-each via group's cuts, and fails when any exceeds its limit. ``make test`` runs it before signoff. The currents are
-DC in high mode at the corner that draws most, from the power bench's operating point (stages) and from
-benches/blocks/dac.sp (DAC), and each is given in the table file with its source. Identical units have identical
-straps, so each kind is listed at one unit. The table below is generated by ``python3 layout/straps.py --rst`` on
-the layouts of this release.
-
-.. csv-table::
-   :header: "block", "strap", "layer", "width or cuts", "mA", "limit (mA)", "ratio"
-
-   ld_stage1, array_collector_riser, metal2, 3.00 um, 1.018, 6.000, 17%
-   ld_stage1, array_collector_riser_via2, via2, 6 cuts, 1.018, 2.400, 42%
-   ld_stage1, array_collector_strap, metal2, 1.36 um, 0.407, 2.720, 15%
-   ld_stage1, array_collector_emitter_via1, via1, 2 cuts, 0.102, 0.800, 13%
-   ld_stage1, array_collector_strip, metal1, 0.98 um, 0.030, 0.980, 3%
-   ld_stage1, array_emitter_pcell, metal2, 1.55 um, 0.407, 3.110, 13%
-   ld_stage1, array_emitter_strap, metal2, 2.00 um, 1.018, 4.000, 25%
-   ld_stage1, array_emitter_via1, via1, 12 cuts, 1.018, 4.800, 21%
-   ld_stage1, array_rsil_pad, metal1, 2.00 um, 1.018, 2.000, 51%
-   ld_stage1, array_rsil_top_cont, cont, 5 cuts, 1.018, 1.500, 68%
-   ld_stage1, array_rsil_rppd_link, metal1, 2.00 um, 1.018, 2.000, 51%
-   ld_stage1, array_rsil_bottom_cont, cont, 5 cuts, 1.018, 1.500, 68%
-   ld_stage1, array_rppd_head, metal1, 0.95 um, 0.377, 0.950, 40%
-   ld_stage1, array_rppd_top_cont, cont, 49 cuts, 1.018, 14.700, 7%
-   ld_stage1, array_rppd_bottom_cont, cont, 49 cuts, 1.018, 14.700, 7%
-   ld_stage1, array_ground_plate, metal1, 7.96 um, 1.018, 7.960, 13%
-   ld_stage1, array_ground_via1, via1, 75 cuts, 1.018, 30.000, 3%
-   ld_stage1, array_ground_via2, via2, 75 cuts, 1.018, 30.000, 3%
-   ld_stage1, ref_collector_riser, metal1, 1.60 um, 0.102, 1.600, 6%
-   ld_stage1, ref_collector_via1, via1, 1 cuts, 0.102, 0.400, 25%
-   ld_stage1, ref_collector_via2, via2, 1 cuts, 0.102, 0.400, 25%
-   ld_stage1, ref_emitter_strap, metal2, 1.40 um, 0.102, 2.800, 4%
-   ld_stage1, ref_entry_bar, metal2, 1.80 um, 0.102, 3.600, 3%
-   ld_stage1, ref_entry_via1, via1, 6 cuts, 0.102, 2.400, 4%
-   ld_stage1, ref_rsil_link, metal1, 0.73 um, 0.102, 0.730, 14%
-   ld_stage1, ref_exit_strip, metal1, 0.60 um, 0.102, 0.600, 17%
-   ld_stage1, ref_link_over_gnd, metal1, 1.00 um, 0.102, 1.000, 10%
-   ld_stage1, ref_rppd_head, metal1, 0.30 um, 0.102, 0.360, 28%
-   ld_stage1, ref_ground_plate, metal1, 7.96 um, 0.102, 7.960, 1%
-   ld_stage1, gnd_a, metal3, 7.00 um, 9.170, 14.000, 66%
-   ld_stage1, gnd_b, metal1, 2.00 um, 0.913, 2.000, 46%
-   ld_stage1, gnd_b_strap, metal1, 3.00 um, 0.913, 3.000, 30%
-   ld_stage1, gnd_b_via1, via1, 18 cuts, 0.913, 7.200, 13%
-   ld_stage1, gnd_b_via2, via2, 18 cuts, 0.913, 7.200, 13%
-   ld_stage1, rep1_rail, metal3, 1.40 um, 0.508, 2.800, 18%
-   ld_stage1, x_rail_left, metal3, 5.00 um, 4.071, 10.000, 41%
-   ld_stage1, x_rail_right, metal3, 5.00 um, 4.071, 10.000, 41%
-   ld_stage1, cascode_drain_strip, metal1, 0.50 um, 0.306, 0.500, 61%
-   ld_stage1, cascode_drain_cont, cont, 26 cuts, 0.306, 7.800, 4%
-   ld_stage1, cascode_source_inner, metal1, 0.50 um, 0.306, 0.500, 61%
-   ld_stage1, cascode_source_cont, cont, 26 cuts, 0.306, 7.800, 4%
-   ld_stage1, cascode_source_outer, metal1, 0.50 um, 0.153, 0.500, 31%
-   ld_stage1, cascode_drain_via1, via1, 8 cuts, 0.917, 3.200, 29%
-   ld_stage1, cascode_drain_via2, via2, 8 cuts, 0.917, 3.200, 29%
-   ld_stage1, cascode_drain_via3, via3, 8 cuts, 0.917, 3.200, 29%
-   ld_stage1, cascode_source_via1, via1, 11 cuts, 0.917, 4.400, 21%
-   ld_stage1, cascode_source_via2, via2, 11 cuts, 0.917, 4.400, 21%
-   ld_stage1, out, metal4, 8.00 um, 8.253, 16.000, 52%
-   ld_stage1, m_rail, metal3, 1.40 um, 0.410, 2.800, 15%
-   ld_stage1, m_via2, via2, 8 cuts, 0.410, 3.200, 13%
-   ld_stage1, qd2_emitter_riser, metal2, 2.00 um, 0.410, 4.000, 10%
-   ld_stage1, iref1_rail, metal3, 1.40 um, 0.410, 2.800, 15%
-   ld_stage1, iref1_via1, via1, 4 cuts, 0.410, 1.600, 26%
-   ld_stage1, iref1_via2, via2, 4 cuts, 0.410, 1.600, 26%
-   ld_stage1, qd2_feed, metal1, 1.30 um, 0.410, 1.300, 32%
-   ld_stage1, qd2_feed_upper, metal1, 0.95 um, 0.410, 0.950, 43%
-   ld_stage1, qd2_collector_strip, metal1, 0.98 um, 0.410, 0.980, 42%
-   ld_stage1, vcc_r5, metal4, 2.40 um, 0.140, 4.800, 3%
-   ld_stage1, vcc_r5_via1, via1, 1 cuts, 0.140, 0.400, 35%
-   ld_stage1, vcc_r5_via2, via2, 1 cuts, 0.140, 0.400, 35%
-   ld_stage1, vcc_r5_via3, via3, 1 cuts, 0.140, 0.400, 35%
-   ld_stage2, array_collector_strip, metal1, 0.44 um, 0.183, 0.440, 42%
-   ld_stage2, array_collector_strap, metal2, 1.58 um, 1.017, 3.160, 32%
-   ld_stage2, array_collector_column, via1, 51 cuts, 1.017, 20.400, 5%
-   ld_stage2, array_collector_pad_via1, via1, 10 cuts, 1.017, 4.000, 25%
-   ld_stage2, array_collector_pad, metal1, 3.00 um, 1.017, 3.000, 34%
-   ld_stage2, array_emitter_strip, metal2, 1.55 um, 1.017, 3.110, 33%
-   ld_stage2, array_emitter_via1, via1, 6 cuts, 1.017, 2.400, 42%
-   ld_stage2, array_ballast_top_cont, cont, 24 cuts, 1.017, 7.200, 14%
-   ld_stage2, array_ballast_bottom_cont, cont, 24 cuts, 1.017, 7.200, 14%
-   ld_stage2, array_ballast_to_gnd, metal1, 3.96 um, 1.017, 3.960, 26%
-   ld_stage2, array_ballast_gnd_via1, via1, 112 cuts, 1.017, 44.800, 2%
-   ld_stage2, cascode_source_strip, metal1, 0.16 um, 0.176, 0.360, 49%
-   ld_stage2, cascode_source_strap, metal2, 0.50 um, 0.339, 1.000, 34%
-   ld_stage2, cascode_source_via1, via1, 16 cuts, 0.339, 6.400, 5%
-   ld_stage2, cascode_source_stub, metal1, 0.21 um, 0.085, 0.360, 24%
-   ld_stage2, cascode_drain_strip, metal1, 0.16 um, 0.180, 0.360, 50%
-   ld_stage2, cascode_drain_strap, metal2, 0.50 um, 0.339, 1.000, 34%
-   ld_stage2, cascode_drain_via1, via1, 12 cuts, 0.339, 4.800, 7%
-   ld_stage2, drain_bar, topmetal1, 3.00 um, 2.500, 45.000, 6%
-   ld_stage2, drain_bar_via1, via1, 208 cuts, 5.090, 83.200, 6%
-   ld_stage2, drain_bar_via2, via2, 208 cuts, 5.090, 83.200, 6%
-   ld_stage2, drain_bar_via3, via3, 208 cuts, 5.090, 83.200, 6%
-   ld_stage2, drain_bar_via4, via4, 208 cuts, 5.090, 83.200, 6%
-   ld_stage2, drain_bar_topvia1, topvia1, 29 cuts, 5.090, 40.600, 13%
-   ld_stage2, drain_bar_topvia2, topvia2, 12 cuts, 5.090, 16.800, 30%
-   ld_stage2, x_rail, metal3, 7.00 um, 5.090, 14.000, 36%
-   ld_stage2, out, topmetal2, 8.00 um, 27.500, 128.000, 21%
-   ld_stage2, gnd_rail_left, topmetal1, 7.00 um, 5.400, 105.000, 5%
-   ld_stage2, gnd_rail_right, topmetal1, 7.00 um, 5.200, 105.000, 5%
-   ld_stage2, gnd_pin_topvia1, topvia1, 77 cuts, 10.300, 107.800, 10%
-   ld_stage2, m_rail, metal3, 0.80 um, 0.500, 1.600, 31%
-   ld_stage2, m_via2, via2, 3 cuts, 0.500, 1.200, 42%
-   ld_stage2, rep2_rail, metal3, 0.80 um, 0.500, 1.600, 31%
-   ld_stage2, rep2_via2, via2, 1 cuts, 0.100, 0.400, 25%
-   ld_stage2, ref_collector, metal1, 0.45 um, 0.100, 0.450, 22%
-   ld_stage2, ref_collector_via2, via2, 1 cuts, 0.100, 0.400, 25%
-   ld_stage2, ref_ballast_head, metal1, 0.90 um, 0.100, 0.900, 11%
-   ld_stage2, ref_ballast_link, metal1, 3.96 um, 0.100, 3.960, 3%
-   ld_stage2, ref_ballast_cont, cont, 24 cuts, 0.100, 7.200, 1%
-   ld_stage2, iref2, metal1, 1.00 um, 0.500, 1.000, 50%
-   ld_stage2, in_rail, metal3, 1.80 um, 0.070, 3.600, 2%
-   ld_dac, vcc_upper, metal1, 4.25 um, 1.218, 4.250, 29%
-   ld_dac, vcc_link_left_via1, via1, 21 cuts, 0.609, 8.400, 7%
-   ld_dac, vcc_link_right_via1, via1, 21 cuts, 0.609, 8.400, 7%
-   ld_dac, vcc_link_left, metal2, 1.80 um, 0.609, 3.600, 17%
-   ld_dac, vcc_link_right, metal2, 1.80 um, 0.609, 3.600, 17%
-   ld_dac, vcc_lower_via1, via1, 21 cuts, 0.609, 8.400, 7%
-   ld_dac, vcc_lower, metal1, 4.25 um, 0.609, 4.250, 14%
-   ld_dac, iref1_rail, metal3, 1.00 um, 0.405, 2.000, 20%
-   ld_dac, iref1_unit_via2, via2, 1 cuts, 0.020, 0.400, 5%
-   ld_dac, iref2_rail, metal3, 1.00 um, 0.507, 2.000, 25%
-   ld_dac, iref2_unit_via2, via2, 1 cuts, 0.020, 0.400, 5%
-   ld_dac, pbias_rail, metal3, 1.00 um, 0.306, 2.000, 15%
-   ld_dac, pbias_unit_via2, via2, 1 cuts, 0.020, 0.400, 5%
-   ld_dac, pbias_link_left, metal4, 2.00 um, 0.306, 4.000, 8%
-   ld_dac, pbias_link_right, metal4, 2.00 um, 0.306, 4.000, 8%
-   ld_dac, pbias_link_via3_nmos, via3, 4 cuts, 0.306, 1.600, 19%
-   ld_dac, pbias_link_via3_pmos, via3, 4 cuts, 0.306, 1.600, 19%
-   ld_dac, pbias_nmos_rail, metal3, 1.00 um, 0.306, 2.000, 15%
-   ld_dac, pbias_nmos_unit_via2, via2, 1 cuts, 0.010, 0.400, 3%
-   ld_dac, pmos_drain_drop, metal2, 0.80 um, 0.020, 1.600, 1%
-   ld_dac, pmos_drain_via1, via1, 1 cuts, 0.020, 0.400, 5%
-   ld_dac, pmos_strip, metal1, 0.16 um, 0.020, 0.360, 6%
-   ld_dac, nmos_drain_drop, metal2, 0.40 um, 0.010, 0.800, 1%
-   ld_dac, nmos_drain_via1, via1, 1 cuts, 0.010, 0.400, 3%
-   ld_dac, iref_rail, metal3, 1.00 um, 0.050, 2.000, 2%
-   ld_dac, ith_rail, metal3, 1.00 um, 0.020, 2.000, 1%
-   ld_dac, idet_rail, metal3, 1.00 um, 0.050, 2.000, 2%
-   ld_dac, gnd_nmos, metal1, 4.25 um, 0.425, 4.250, 10%
 
 Model bench
 -----------

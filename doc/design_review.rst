@@ -366,91 +366,3 @@ bench, the ACLR code and the datasheet. None changes the architecture. Each fix 
      - Minor
      - The documents say so and give the model bench's settled DC power at P1dB.
      - README and datasheet.
-
-Review of the drawn core's layout
----------------------------------
-
-Six cases came from a reading of the two drawn stages against the kit's process specification (maximum current
-densities), which signoff does not check, and four more (L7 to L9) from the strap-by-strap table that followed. The
-DAC's two came from its own drawing. None changes the architecture. Strap figures are from ``python3 layout/straps.py``
-and the design notes' table.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 35 8 27 25
-
-   * - ID
-     - Failing case
-     - Severity
-     - Fix, or reason for none
-     - Covered by
-   * - L1
-     - Each stage-2 unit's 1.01 mA left through the PCell's 0.44 um Metal1 collector strip, tapped at one end, at
-       231% of its limit. Stage 1's strip, tapped at its centre, ran at 91%.
-     - Serious
-     - A Metal2 strap along each collector with vias at every emitter, in both stages.
-     - ``layout/straps.py`` in ``make test`` (stage-2 strip 42%, strap 32%; stage-1 strap 15%), DRC and LVS of
-       both stages.
-   * - L2
-     - Stage 1's emitter path (0.96 um Metal1, 1.02 mA) ran at 105%. The cascodes' 0.16 um strips carried 0.30 mA
-       (stage 1, 85%) and 0.34 mA (stage 2, 94%).
-     - Moderate
-     - Stage 1's emitter path is 2 um wide and its cascode strips 0.5 um. Stage 2's strips are strapped on Metal2
-       over the half next to each tap.
-     - ``layout/straps.py`` (51%, 61% and 50% at most).
-   * - L3
-     - The reference and replica ballasts were single resistors of other shapes than the array's, so the kit's
-       end resistance, which has no corner or mismatch, set the mirror ratio by 3 to 4% where no corner and no
-       self-test could see it.
-     - Moderate
-     - Each reference and replica ballast is ten of the array's unit resistors in series, in both stages'
-       schematics and layouts. The operating point then needed rshunt=1e12 to converge (design notes).
-     - LVS of both stages, mode_ratio_stage1 and mode_ratio_stage2 at every corner and over the mismatch samples.
-   * - L4
-     - Stage 2's one ground pin sat near one end of its rail (about 0.064 nH of common emitter inductance), C1 sat
-       at one end of the gate bar (0.46 nH to the farthest cascode, resonant near 1.9 GHz), and each stage's input
-       rail was fed from one end (27 and 34 ohm to the farthest unit).
-     - Moderate
-     - Five ground pins along stage 2's rail, C1 as ten plates over the cascodes, both input rails fed at their
-       middle.
-     - loop_stage2 at every corner, the S-parameter rows, and ``make inductance`` (design notes).
-   * - L5
-     - Stage 1's row holds a third dummy at slot 11, so the array's centroid sits 0.11 of a pitch from the
-       reference's, where the README said a dummy sat at each end only.
-     - Minor
-     - None in the layout: nine array, five replica and four reference units cannot all stand in mirrored pairs
-       in 21 slots. The README now says so.
-     - The README's layout section.
-   * - L6
-     - The extraction holds no inductance, so no bench saw the straps' or the IP's ground inductance.
-     - Moderate
-     - ``make inductance`` runs sp_high and sp_low at tt and fast cold with the straps' estimated inductance in
-       each stage's ground and input and 0 to 0.3 nH on the IP's ground. The datasheet gives the largest ground
-       inductance at which the S-parameter rows hold as a condition of use.
-     - ``make inductance``, outside CI, with its results in the design notes.
-   * - L7
-     - Stage 1's array rppd head (0.3 um, bare) carried 0.45 mA sideways beside its link, 126%.
-     - Serious
-     - Both heads covered by 8 um of Metal1.
-     - ``layout/straps.py`` (40%).
-   * - L8
-     - Stage 1's QD2 collector strip carried 0.41 mA (92%), and its iref1 tap and emitter tap had one cut each at
-       0.405 mA (101%).
-     - Serious
-     - The strip is widened to 0.98 um and the taps carry 4 and 8 cuts.
-     - ``layout/straps.py`` (42%, 26% and 13%).
-   * - L9
-     - Stage 1's references and replicas returned 0.91 mA through the ring's 1.2 um Metal1 side (76%).
-     - Minor
-     - A 3 um strap from gnd_b to gnd_a beside it.
-     - ``layout/straps.py`` (30%).
-   * - L10
-     - The DAC's 20 um PMOS units, tied to their well from one side, left p+ more than 20 um from a tie (LU.a).
-     - Minor
-     - A second n-tap along each row's gate bars.
-     - DRC of signoff/ld_dac.toml.
-   * - L11
-     - The DAC's NMOS pbias rail beside its idet rail stepped idet by 16% at each mode change.
-     - Minor
-     - The NMOS rails are reordered and spaced 1.4 um apart, so idet steps 4.5% at tt.
-     - idet_excursion_pct of benches/blocks/dac.sp.

@@ -5,7 +5,9 @@ set devices {
     s1_npn10:npn13G2:Nx=10
     s1_npn1:npn13G2:Nx=1
     s1_rsil4:rsil:w=1u,l=4.3u
+    s1_rsil55:rsil:w=1u,l=55.2u
     s1_rp8:rppd:w=8u,l=0.93u
+    s1_rp1:rppd:w=1u,l=1.25u
     s1_rb0:rppd:w=4u,l=4.35u
     s1_rb1:rppd:w=0.5u,l=12.9u
     s1_rb2:rppd:w=1u,l=20.5u
@@ -77,19 +79,6 @@ set row {D A S A R A S A R A S D R A S A R A S A D}
 set gnd_a {-37.0 -30.0}
 set gnd_b {-80.5 -78.5}
 
-# The collector runs on a Metal2 strap over the PCell's 0.44 um strip, with a via pair at each emitter, so the
-# strip carries only its own emitter's current.
-proc strap {xc} {
-    r m1 [expr {$xc - 9.25}] 1.02 [expr {$xc + 9.25}] 2.0
-    r m2 [expr {$xc - 9.25}] 1.04 [expr {$xc + 9.25}] 2.4
-    for {set i 0} {$i < 10} {incr i} {
-        set xe [expr {$xc - 8.325 + 1.85 * $i}]
-        r via1 [expr {$xe - 0.45}] 1.2 [expr {$xe + 0.45}] 1.8
-    }
-    r m2 [expr {$xc - 1.5}] 1.04 [expr {$xc + 1.5}] 11.4
-    v 2 3 [expr {$xc - 1.3}] 10.4 [expr {$xc + 1.3}] 11.0
-}
-
 proc collector {xc y} {
     r m1 [expr {$xc - 0.8}] 1.1 [expr {$xc + 0.8}] [expr {$y + 0.5}]
     tap $y $xc
@@ -103,69 +92,21 @@ proc base {xc y} {
 
 # Emitter strap down to the rsil, then the rppd under it, then ground
 # The rppd's top contact sits 2 um under the rsil's bottom contact, which keeps its salicide block clear of the rsil.
-# Both rppd heads are covered by Metal1 across their 8 um, since a bare head strip is too narrow to carry half of
-# the unit's current sideways.
-proc emitter {xc} {
-    global y_rtop
-    r m2 [expr {$xc - 1.0}] [expr {$y_rtop - 0.05}] [expr {$xc + 1.0}] 0.5
-    r m1 [expr {$xc - 1.0}] [expr {$y_rtop - 0.13}] [expr {$xc + 1.0}] [expr {$y_rtop + 2.1}]
-    r via1 [expr {$xc - 0.7}] [expr {$y_rtop + 0.1}] [expr {$xc + 0.7}] [expr {$y_rtop + 1.9}]
-    set yd [res s1_rsil4 [expr {$xc - 0.5}] $y_rtop 4.3 0.2]
+proc emitter {xc w rsil l rppd pw pl} {
+    global y_rtop gnd_a gnd_b
+    r m2 [expr {$xc - $w}] [expr {$y_rtop - 0.05}] [expr {$xc + $w}] 0.5
+    r m1 [expr {$xc - 0.48}] [expr {$y_rtop - 0.13}] [expr {$xc + 0.48}] [expr {$y_rtop + 2.1}]
+    r via1 [expr {$xc - 0.35}] [expr {$y_rtop + 0.1}] [expr {$xc + 0.35}] [expr {$y_rtop + 1.9}]
+    set yd [res $rsil [expr {$xc - 0.5}] $y_rtop $l 0.2]
     set yp [expr {$yd - 2.0}]
-    set yb [res s1_rp8 [expr {$xc - 4.0}] $yp 0.93 0.28]
-    r m1 [expr {$xc - 1.0}] [expr {$yp - 0.15}] [expr {$xc + 1.0}] [expr {$yd + 0.13}]
-    r m1 [expr {$xc - 3.98}] [expr {$yp - 0.15}] [expr {$xc + 3.98}] [expr {$yp + 0.8}]
-    r m1 [expr {$xc - 3.98}] -32.0 [expr {$xc + 3.98}] [expr {$yb + 0.15}]
-    v 1 3 [expr {$xc - 3.5}] -33.0 [expr {$xc + 3.5}] -30.6
-}
-
-# Reference and replica ballast: ten of the array's rsil units in a serpentine under the emitter, then ten of its
-# rppd units stacked beside it, so each end and each square is the array's own. The stack steps over the ground
-# rail rather than run under it.
-set rsil_x {-9 -7 -5 -3 -1 1 3 5 7 9}
-set rppd_y {-24.7 -27.7 -38.5 -41.5 -44.5 -47.5 -50.5 -53.5 -56.5 -59.5}
-proc ballast {xc} {
-    global y_rtop gnd_b rsil_x rppd_y
-    set x0 [expr {$xc + [lindex $rsil_x 0]}]
-    r m2 [expr {$xc - 0.7}] [expr {$y_rtop + 0.1}] [expr {$xc + 0.7}] 0.5
-    r m2 [expr {$x0 - 0.55}] [expr {$y_rtop + 0.1}] [expr {$xc + 0.7}] [expr {$y_rtop + 1.9}]
-    r m1 [expr {$x0 - 0.48}] [expr {$y_rtop - 0.13}] [expr {$x0 + 0.48}] [expr {$y_rtop + 2.1}]
-    r via1 [expr {$x0 - 0.35}] [expr {$y_rtop + 0.3}] [expr {$x0 + 0.35}] [expr {$y_rtop + 1.7}]
-
-    # rsil serpentine
-    set i 0
-    foreach dx $rsil_x {
-        set x [expr {$xc + $dx}]
-        set yd [res s1_rsil4 [expr {$x - 0.5}] $y_rtop 4.3 0.2]
-        if {$i < 9} {
-            set xn [expr {$x + 2.0}]
-            if {$i % 2 == 0} {
-                r m1 [expr {$x - 0.48}] [expr {$yd - 0.6}] [expr {$xn + 0.48}] [expr {$yd + 0.13}]
-            } else {
-                r m1 [expr {$x - 0.48}] [expr {$y_rtop - 0.13}] [expr {$xn + 0.48}] [expr {$y_rtop + 0.6}]
-            }
-        }
-        incr i
+    set yb [res $rppd [expr {$xc - $pw / 2.0}] $yp $pl 0.28]
+    r m1 [expr {$xc - 0.48}] [expr {$yp - 0.15}] [expr {$xc + 0.48}] [expr {$yd + 0.13}]
+    if {$l < 50} {
+        r m1 [expr {$xc - 0.48}] -32.0 [expr {$xc + 0.48}] [expr {$yb + 0.15}]
+        v 1 3 [expr {$xc - 0.7}] -33.0 [expr {$xc + 0.7}] -30.6
+    } else {
+        r m1 [expr {$xc - 0.48}] [lindex $gnd_b 1] [expr {$xc + 0.48}] [expr {$yb + 0.15}]
     }
-    set x9 [expr {$xc + [lindex $rsil_x end]}]
-    r m1 [expr {$x9 - 0.48}] [expr {$y_rtop - 0.13}] [expr {$xc + 10.5}] [expr {$y_rtop + 0.6}]
-    r m1 [expr {$xc + 9.9}] [lindex $rppd_y 0] [expr {$xc + 10.5}] [expr {$y_rtop + 0.6}]
-
-    # rppd stack
-    set xp [expr {$xc + 2.4}]
-    set ylast {}
-    foreach yt $rppd_y {
-        set yb [res s1_rp8 $xp $yt 0.93 0.28]
-        if {$ylast ne {}} {
-            if {$yt - $ylast < -4.0} {
-                r m1 [expr {$xp + 6.98}] [expr {$yt - 0.15}] [expr {$xp + 7.98}] [expr {$ylast + 0.15}]
-            } else {
-                r m1 [expr {$xp + 0.02}] [expr {$yt - 0.15}] [expr {$xp + 7.98}] [expr {$ylast + 0.15}]
-            }
-        }
-        set ylast $yb
-    }
-    r m1 [expr {$xp + 0.02}] [lindex $gnd_b 1] [expr {$xp + 7.98}] [expr {$ylast + 0.15}]
 }
 
 proc dummy {xc} {
@@ -195,23 +136,24 @@ foreach unit $row {
     switch $unit {
         A {
             place s1_npn10 [expr {$xc - 8.325}] 0
-            strap $xc
+            r m1 [expr {$xc - 1.5}] 1.1 [expr {$xc + 1.5}] 11.4
+            v 1 3 [expr {$xc - 1.3}] 10.4 [expr {$xc + 1.3}] 11.0
             base $xc $y_in
-            emitter $xc
+            emitter $xc 1.0 s1_rsil4 4.3 s1_rp8 8.0 0.93
             name_emitter A $xc
         }
         R {
             place s1_npn1 $xc 0
             collector $xc $y_m
             base $xc $y_bref
-            ballast $xc
+            emitter $xc 0.7 s1_rsil55 55.2 s1_rp1 1.0 1.25
             name_emitter R $xc
         }
         S {
             place s1_npn1 $xc 0
             collector $xc $y_rep1
             base $xc $y_brep
-            ballast $xc
+            emitter $xc 0.7 s1_rsil55 55.2 s1_rp1 1.0 1.25
             name_emitter S $xc
         }
         D {
@@ -236,15 +178,14 @@ r m1 -18 [lindex $gnd_b 0] 505 [lindex $gnd_b 1]
 # QD2 and the two followers in a row right of the array, at the same pitch
 set x_qd2 550.0
 set x_qf {575.0 600.0}
-# The whole mirror current enters QD2's collector at its left end, so the strip is widened on Metal1 to 0.98 um.
 place s1_npn10 [expr {$x_qd2 - 8.325}] 0
 r m1 [expr {$x_qd2 - 9.8}] -1.6 [expr {$x_qd2 - 0.5}] -1.02
-r m1 [expr {$x_qd2 - 10.3}] -1.6 [expr {$x_qd2 - 9.35}] 2.0
-r m1 [expr {$x_qd2 - 10.3}] 1.02 [expr {$x_qd2 + 9.25}] 2.0
-r m1 [expr {$x_qd2 - 10.3}] [expr {$y_iref1 - 0.7}] [expr {$x_qd2 - 9.0}] -1.02
-v 1 3 [expr {$x_qd2 - 10.1}] [expr {$y_iref1 - 0.5}] [expr {$x_qd2 - 9.2}] [expr {$y_iref1 + 0.5}]
+r m1 [expr {$x_qd2 - 9.8}] -1.6 [expr {$x_qd2 - 9.35}] 1.46
+r m1 [expr {$x_qd2 - 9.8}] 1.02 [expr {$x_qd2 - 9.0}] 1.46
+r m1 [expr {$x_qd2 - 9.8}] [expr {$y_iref1 - 0.5}] [expr {$x_qd2 - 9.0}] -1.02
+tap $y_iref1 [expr {$x_qd2 - 9.4}]
 r m2 [expr {$x_qd2 - 1.0}] 0 [expr {$x_qd2 + 1.0}] [expr {$y_m + 0.5}]
-v 2 3 [expr {$x_qd2 - 0.8}] [expr {$y_m - 0.5}] [expr {$x_qd2 + 0.8}] [expr {$y_m + 0.5}]
+v 2 3 [expr {$x_qd2 - 0.3}] [expr {$y_m - 0.3}] [expr {$x_qd2 + 0.3}] [expr {$y_m + 0.3}]
 rail $y_m 95 [expr {$x_qd2 + 1.0}]
 
 foreach xc $x_qf {
@@ -300,17 +241,15 @@ v 3 4 654.7 -14.8 655.3 -14.2
 
 # CASCODE
 # Ten nmosHV of six fingers over the collector rail x; sources drop onto it, drains rise to out on Metal4
-# Each source and drain strip is widened on Metal1 from the PCell's 0.16 um to 0.5 um along its length, since an
-# inner strip carries a third of the device's current.
 set y_m1 16.0
 for {set i 0} {$i < 10} {incr i} {
     set x [expr {206.0 + 8.0 * $i}]
     place s1_m1 $x $y_m1
-    foreach s {0.15 1.81 3.47 5.13} {
-        r m1 [expr {$x + $s - 0.25}] [expr {$y_m1 - 2.4}] [expr {$x + $s + 0.25}] [expr {$y_m1 + 9.0}]
+    foreach s {0.07 1.73 3.39 5.05} {
+        r m1 [expr {$x + $s}] [expr {$y_m1 - 2.4}] [expr {$x + $s + 0.16}] $y_m1
     }
-    foreach d {0.98 2.64 4.3} {
-        r m1 [expr {$x + $d - 0.25}] $y_m1 [expr {$x + $d + 0.25}] [expr {$y_m1 + 10.4}]
+    foreach d {0.9 2.56 4.22} {
+        r m1 [expr {$x + $d}] [expr {$y_m1 + 9.0}] [expr {$x + $d + 0.16}] [expr {$y_m1 + 10.4}]
     }
     r m1 [expr {$x + 0.07}] [expr {$y_m1 - 2.4}] [expr {$x + 5.21}] [expr {$y_m1 - 1.6}]
     r m2 [expr {$x + 0.07}] [expr {$y_m1 - 2.4}] [expr {$x + 5.21}] [expr {$y_m1 - 1.6}]
@@ -377,9 +316,6 @@ r m1 [expr {$rx1 + 710.8}] $ry1 [expr {$rx1 + 712.0}] [expr {$ry1 + 158.2 + 1.2}
 r m1 $rx1 $ry1 [expr {$rx1 + 712.0}] [expr {$ry1 + 1.2}]
 r m1 $rx1 [expr {$ry1 + 158.2}] [expr {$rx1 + 712.0}] [expr {$ry1 + 159.4}]
 r m1 $rx1 [lindex $gnd_b 0] -18.0 [lindex $gnd_b 1]
-# A second strap joins gnd_b to gnd_a beside the ring, since the ring's 1.2 um side alone would carry the
-# ballast strings' whole current.
-r m1 -21.0 [lindex $gnd_b 1] -18.0 [lindex $gnd_a 0]
 r m1 $rx1 [lindex $gnd_a 0] -18.0 [lindex $gnd_a 1]
 v 1 3 -20.0 -33.0 -18.6 -30.5
 
@@ -389,10 +325,7 @@ proc pin {name layer x1 y1 x2 y2} {
     label $name c $layer
     port make
 }
-# The input rail is fed at the array's centre, which halves the rail's resistance to the end units.
-r m4 246.0 -6.4 254.0 -5.0
-r via3 246.5 -6.1 253.5 -5.3
-pin in m4 247.0 -6.2 253.0 -5.2
+pin in m3 14.5 -6.2 16.0 -5.2
 pin out m4 206.5 26.0 210.0 29.0
 pin iref1 m3 570.0 -12.8 572.0 -11.8
 pin rep1 m3 46.0 5.8 48.0 6.8

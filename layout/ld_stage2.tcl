@@ -2,9 +2,9 @@
 set dev build/layout/ld_stage2_devices
 set cells {
   npn10:npn13G2:Nx=10 npn1:npn13G2:Nx=1 mhv:nmosHV:w=300u,l=0.45u,ng=30
-  rbal:rppd:w=4u,l=0.93u,b=0 rb:rppd:w=1u,l=84u,b=0 rb0:rppd:w=10u,l=8u,b=0
+  rbal:rppd:w=4u,l=0.93u,b=0 rref:rppd:w=1u,l=2.75u,b=0 rb:rppd:w=1u,l=84u,b=0 rb0:rppd:w=10u,l=8u,b=0
   r2:rppd:w=1u,l=4u,b=0 r5:rppd:w=1u,l=5.55u,b=0 r6:rppd:w=0.5u,l=21.2u,b=0 r7:rppd:w=0.5u,l=53.6u,b=0
-  c1:cmim:w=31.6u,l=31.6u c2:cmim:w=7u,l=7u
+  c1:cmim:w=50u,l=50u c2:cmim:w=7u,l=7u
 }
 set spec {}
 foreach c $cells { lappend spec ld_stage2_$c }
@@ -50,18 +50,14 @@ set xr [expr {$nslot * $P}]
 # The first unit of each kind gets its emitter net's schematic name, since the units are alike and LVS alone
 # cannot tell them apart. The benches probe these nets for Vce.
 set named [dict create]
-proc name_emitter {kind x y} {
+proc name_emitter {kind x} {
   global named
   if {[dict exists $named $kind]} return
   dict set named $kind 1
-  box values [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+  box values [expr {$x - 0.3}] -7.6 [expr {$x + 0.3}] -7.0
   label [dict get {a e[0] d eref[0] r erep[0]} $kind] c metal2
 }
 
-# The reference and replica units sit at mid-height of the array devices, so that their ballast chains of ten
-# array units fit under them.
-set yu 11.0
-set Pr 2.15
 for {set i 0} {$i < $nslot} {incr i} {
   set x [expr {$i * $P}]
   if {$i == 0 || $i == $nslot - 1} {
@@ -83,75 +79,44 @@ for {set i 0} {$i < $nslot} {incr i} {
     place rbal [expr {$x - 2}] -11.46
     r metal1 [expr {$x - 1.46}] 17.3 [expr {$x - 1.02}] 24.5
     r metal1 [expr {$x - 2.5}] 18.0 [expr {$x + 0.5}] 24.5
-    # Strap the collector on Metal2 beside the emitter's own Metal2, with a via at every emitter, since the
-    # PCell's 0.44 um Metal1 strip cannot carry the unit's whole current. The strap hands over to the wide Metal1
-    # under the rails, which keeps Metal2 of x away from m and rep2.
-    r metal2 [expr {$x - 2.6}] -0.925 [expr {$x - 1.02}] 20.3
-    r via1 [expr {$x - 1.34}] -0.8 [expr {$x - 1.14}] 20.2
-    r via1 [expr {$x - 2.4}] 18.1 [expr {$x - 1.65}] 20.2
     set ybase -5.1
-    set ytop -0.8
-    set xl 1.02
     r metal1 [expr {$x - 1.98}] -15 [expr {$x + 1.98}] -11.7
-    r metal2 [expr {$x - 0.77}] -10.3 [expr {$x + 0.785}] -0.8
-    r metal1 [expr {$x - 0.77}] -10.4 [expr {$x + 0.785}] -9.3
-    r via1 [expr {$x - 0.6}] -10.2 [expr {$x + 0.6}] -9.5
-    set ye -7.3
   } else {
-    place npn1 $x $yu 270
+    place npn1 $x 0 270
+    place rref [expr {$x - 0.5}] -13.28
     set yc [expr {$kind eq "d" ? 21.4 : 22.8}]
-    r metal1 [expr {$x - 1.46}] [expr {$yu + 0.6}] [expr {$x - 1.01}] [expr {$yc + 0.5}]
+    r metal1 [expr {$x - 1.46}] 0.6 [expr {$x - 1.01}] [expr {$yc + 0.5}]
     stack [expr {$x - 1.75}] [expr {$yc - 0.5}] [expr {$x - 0.95}] [expr {$yc + 0.5}] 1 2
     r via2 [expr {$x - 1.6}] [expr {$yc - 0.25}] [expr {$x - 1.1}] [expr {$yc + 0.25}]
-    # base out sideways and down clear of the ballast chain, since bref's capacitance loads the mirror loop
     set ybase [expr {$kind eq "d" ? -8.15 : -12.65}]
-    set ytop [expr {$yu - 0.6}]
-    set xl 2.06
-    r metal1 [expr {$x + 1.02}] [expr {$yu - 0.975}] [expr {$x + 2.3}] [expr {$yu - 0.6}]
-    # ballast, ten array units in series from the rail up to the emitter
-    set xb [expr {$x - 3.4}]
-    for {set k 0} {$k < 10} {incr k} {
-      set yk [expr {-14.2 + $k * $Pr}]
-      place rbal $xb $yk
-      if {$k == 0} {
-        r metal1 [expr {$xb + 0.02}] -15.2 [expr {$xb + 3.98}] [expr {$yk - 0.13}]
-      } else {
-        r metal1 [expr {$xb + 0.02}] [expr {$yk - $Pr + 1.06}] [expr {$xb + 3.98}] [expr {$yk - 0.13}]
-      }
-    }
-    set yh [expr {$yk + 1.06}]
-    r metal1 [expr {$x - 0.77}] $yh [expr {$xb + 3.98}] [expr {$yh + 0.9}]
-    r via1 [expr {$x - 0.65}] [expr {$yh + 0.08}] [expr {$xb + 3.85}] [expr {$yh + 0.82}]
-    r metal2 [expr {$x - 0.77}] $yh [expr {$x + 0.785}] [expr {$yu - 0.8}]
-    set ye [expr {$yu - 2.0}]
+    r metal1 [expr {$x - 0.48}] -15 [expr {$x + 0.48}] -13.5
   }
-  # base down to its rail
-  r metal1 [expr {$x + $xl}] [expr {$ybase - 0.4}] [expr {$x + $xl + 0.24}] $ytop
-  if {$kind eq "a"} {
-    r metal1 [expr {$x + 1.02}] [expr {$ybase - 0.4}] [expr {$x + 1.9}] -3.6
-  }
-  set xs [expr {$x + $xl + 0.08}]
+  # base down to its rail, emitter down to its ballast
+  r metal1 [expr {$x + 1.02}] [expr {$ybase - 0.4}] [expr {$x + 1.26}] -0.8
+  r metal1 [expr {$x + 1.02}] [expr {$ybase - 0.4}] [expr {$x + 1.9}] -3.6
   if {$kind eq "d"} {
-    stack $xs [expr {$ybase - 0.4}] [expr {$xs + 0.8}] [expr {$ybase + 0.4}] 1 5
+    stack [expr {$x + 1.1}] [expr {$ybase - 0.4}] [expr {$x + 1.9}] [expr {$ybase + 0.4}] 1 5
   } else {
-    stack $xs [expr {$ybase - 0.4}] [expr {$xs + 0.8}] [expr {$ybase + 0.4}] 1 3
+    stack [expr {$x + 1.1}] [expr {$ybase - 0.4}] [expr {$x + 1.9}] [expr {$ybase + 0.4}] 1 3
   }
-  name_emitter $kind $x $ye
+  r metal2 [expr {$x - 0.77}] -10.3 [expr {$x + 0.785}] -0.8
+  r metal1 [expr {$x - 0.77}] -10.4 [expr {$x + 0.785}] -9.3
+  r via1 [expr {$x - 0.6}] -10.2 [expr {$x + 0.6}] -9.5
+  name_emitter $kind $x
 }
 
 # RAILS
 # in and brep under the row and m, rep2 over it, on Metal3 across the unit verticals
 # bref alone on Metal5 and no longer than it must be, since its wiring loads the mirror loop
-# in is fed at the middle of the row and is wider from the row's left end on
 r metal3 -58 -6.0 $xr -4.2
-r metal3 -8 -4.2 $xr -2.4
-r metal5 -17.2 -8.3 421 -8.0
+r metal5 -17.2 -8.3 420 -8.0
 r metal3 -75.7 -12.8 375 -12.5
 r metal3 -12.2 21.0 $xr 21.8
 r metal3 0 22.4 $xr 23.2
 # gnd rail up to TopMetal1, collector rail x up to Metal3
 stack -80 -22 474 -15 1 6
-r metal1 -80 -26.0 474 -22
+r metal1 -80 -26.0 480 -22
+stack 474 -22 480 -15 1 5
 stack -3 24 467 31 1 3
 
 # CASCODE
@@ -162,16 +127,10 @@ for {set k 0} {$k < 10} {incr k} {
   place mhv $x0 $yc
   for {set s 0} {$s <= 30} {incr s} {
     set xs [expr {$x0 + 0.07 + 0.83 * $s}]
-    # Strap the half of each strip next to its tap on Metal2, sources down into x and drains up into the
-    # drain bar, since the 0.16 um strip alone would carry 0.33 mA there.
     if {$s % 2 == 0} {
-      r metal1 [expr {$xs - 0.025}] 30.8 [expr {$xs + 0.185}] [expr {$yc + 4.9}]
-      r metal2 [expr {$xs - 0.17}] 30.5 [expr {$xs + 0.33}] [expr {$yc + 4.9}]
-      r via1 [expr {$xs - 0.02}] 31.1 [expr {$xs + 0.18}] [expr {$yc + 4.8}]
+      r metal1 $xs 30.8 [expr {$xs + 0.16}] [expr {$yc + 0.1}]
     } else {
-      r metal1 [expr {$xs - 0.025}] [expr {$yc + 5.3}] [expr {$xs + 0.185}] [expr {$yc + 11}]
-      r metal2 [expr {$xs - 0.17}] [expr {$yc + 5.3}] [expr {$xs + 0.33}] [expr {$yc + 11}]
-      r via1 [expr {$xs - 0.02}] [expr {$yc + 5.4}] [expr {$xs + 0.18}] [expr {$yc + 10.5}]
+      r metal1 $xs [expr {$yc + 9.9}] [expr {$xs + 0.16}] [expr {$yc + 11}]
     }
   }
   for {set f 0} {$f < 30} {incr f} {
@@ -185,45 +144,19 @@ for {set k 0} {$k < 10} {incr k} {
   r via5 [expr {$x0 + 0.5}] [expr {$yc + 10.95}] [expr {$x0 + 24.7}] [expr {$yc + 12.25}]
   r via6 [expr {$x0 + 0.17}] [expr {$yc + 10.2}] [expr {$x0 + 25.03}] [expr {$yc + 13.0}]
 }
-# gate bar from R2 along the cascodes on Metal1 to Metal3 and TopMetal1, with Metal4 and Metal5 only over each
-# cascode, so that the ground straps of C1 can cross it on Metal4
-r metal1 -20 [expr {$yc + 13.0}] 465 [expr {$yc + 17.5}]
-stack -5 [expr {$yc + 14.8}] 465 [expr {$yc + 17.5}] 1 3
-r metal6 -5 [expr {$yc + 14.8}] 465 [expr {$yc + 17.5}]
-for {set k 0} {$k < 10} {incr k} {
-  set x0 [expr {231.8 + ($k - 4.5) * 46 - 12.6}]
-  stack $x0 [expr {$yc + 14.8}] [expr {$x0 + 25.2}] [expr {$yc + 17.5}] 3 6
-}
+# gate bar from R2 to C1, stacked up to TopMetal1 so that every finger sees C1 through a few ohms
+r metal1 -20 [expr {$yc + 13.0}] 474 [expr {$yc + 17.5}]
+stack -5 [expr {$yc + 14.8}] 474 [expr {$yc + 17.5}] 1 6
+r metal6 474 [expr {$yc + 14.8}] 479 [expr {$yc + 17.5}]
 # out rail on TopMetal2, substrate ties above the gate bar
 r metal7 12 [expr {$yc + 9.0}] 452 [expr {$yc + 17.0}]
 tap 0 [expr {$yc + 18.5}] 456 [expr {$yc + 19.5}]
-
-# C1
-# One plate over each cascode, its top plate down to the gate bar on TopMetal1. The bottom plates share one
-# Metal5 sheet, tied to the gnd rail by Metal4 straps between the cascodes, so that each cascode's gate sees
-# its own plate through tens of um, not the length of the row.
-set yp [expr {$yc + 20.5}]
-set wp 31.6
-for {set k 0} {$k < 10} {incr k} {
-  set xm [expr {231.8 + ($k - 4.5) * 46}]
-  place c1 [expr {$xm - $wp / 2}] $yp
-  r metal6 [expr {$xm - 12.1}] [expr {$yc + 17.0}] [expr {$xm + 12.1}] [expr {$yp + 1.0}]
-}
-r metal5 0.5 [expr {$yp - 0.6}] 463 [expr {$yp + $wp + 0.6}]
-# Metal4 straps at both ends and in each gap between cascodes, clear of the reference units' base stacks
-set gaps [list 1 5]
-foreach {c o} {47.8 1.7 93.8 -2 139.8 1 185.8 -2 231.8 1 277.8 -2 323.8 -4 369.8 -2 415.8 -4} {
-  lappend gaps [expr {$c + $o}] [expr {$c + $o + 4}]
-}
-lappend gaps 458 462
-# Each strap narrows to 1 um under bref, whose capacitance loads the mirror loop.
-foreach {xa xb} $gaps {
-  set xn [expr {($xa + $xb) / 2}]
-  r metal4 $xa -21 $xb -8.9
-  r metal4 [expr {$xn - 0.5}] -8.9 [expr {$xn + 0.5}] -7.4
-  r metal4 $xa -7.4 $xb [expr {$yp + $wp}]
-  r via4 [expr {$xa + 0.2}] [expr {$yp + 0.5}] [expr {$xb - 0.2}] [expr {$yp + $wp - 0.5}]
-}
+# C1 in four plates, since one MIM may not exceed 75 um a side
+foreach {x y} {478 -22 530 -22 478 30 530 30} { place c1 $x $y }
+r metal5 528 -22.6 530 80.6
+r metal5 477.4 28 580.6 30
+r metal6 527 -21.77 531 79.77
+r metal6 478.23 27 579.77 31
 
 # MIRROR
 # QD2 under the eight followers
@@ -281,20 +214,18 @@ r metal1 -19.98 46.0 -19.02 73.37
 r metal1 -24.2 77.68 -18.8 79.0
 
 # GUARD RING
-tap -84 -27 484 -25.5
-tap -84 88.5 484 90
-tap -84 -27 -82.5 90
-tap 482.5 -27 484 90
+tap -84 -27 585 -25.5
+tap -84 82.5 585 84
+tap -84 -27 -82.5 84
+tap 583.5 -27 585 84
 
 # PORTS
-pin in metal3 227.3 -6.0 232.3 -2.4
+pin in metal3 -20 -6.0 -15 -4.2
 pin out metal7 200 42.5 210 49.5
 pin iref2 metal1 -58.5 40 -57.5 44
 pin rep2 metal3 2 22.4 6 23.2
 pin vcc metal1 -24 78.2 -19 79.0
-foreach xg {52 142 232 322 412} {
-  pin gnd metal6 [expr {$xg - 5}] -21 [expr {$xg + 5}] -16
-}
+pin gnd metal6 100 -21 110 -16
 
 gds write build/layout/ld_stage2.gds
 quit -noprompt

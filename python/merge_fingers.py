@@ -10,9 +10,6 @@ from ldmeas.spice import logical_lines
 # Magic extracts a multi-finger MOS as one device a finger, so the cascodes come out as 60 and 300 PSP instances
 # where the schematic has ten. Each group of parallel fingers is written back as the schematic's instances, with
 # the fingers' own junction areas and perimeters summed, and every other line (capacitors included) is kept.
-# Where the schematic holds several devices in parallel (the DAC's legs), the group is shared among them by width,
-# and each keeps its own name, so probes on any of them still reach a device. Dummies, whose four terminals are one
-# net, carry nothing and are dropped, as LVS drops them.
 
 MOS = re.compile(r"^sg13_(lv|hv)_(n|p)mos$", re.I)
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -46,7 +43,6 @@ def key(nodes, model, length):
 
 
 def schematic_devices(text):
-    """The schematic's MOS devices by group of parallel devices, in the order of the schematic."""
     devices = {}
     for line in logical_lines(text):
         found = device(line)
@@ -54,16 +50,11 @@ def schematic_devices(text):
             continue
         name, nodes, model, params = found
         where = key(nodes, model, value(params["l"]))
-        ng, m = value(params.get("ng", "1")), value(params.get("m", "1"))
-        if ng != int(ng) or m != int(m) or ng < 1 or m < 1:
-            raise MeasureError(f"{name}: ng and m must be whole numbers of at least 1")
-        devices.setdefault(where, []).append({"name": name, "nodes": nodes, "model": model, "w": value(params["w"]),
-                                              "l": params["l"], "ng": int(ng), "m": int(m)})
+        if where in devices:
+            raise MeasureError(f"{name} is in parallel with {devices[where]['name']}; the merge needs one device a group")
+        devices[where] = {"name": name, "nodes": nodes, "model": model, "w": value(params["w"]),
+                          "l": params["l"], "ng": int(value(params.get("ng", "1"))), "m": int(value(params.get("m", "1")))}
     return devices
-
-
-def shorted(nodes):
-    return len(set(nodes)) == 1
 
 
 def merged(schematic, extracted):
@@ -78,17 +69,12 @@ def merged(schematic, extracted):
         name, nodes, model, params = found
         where = key(nodes, model, value(params["l"]))
         if where not in wanted:
-            if shorted(nodes):
-                continue
             raise MeasureError(f"{name} ({' '.join(nodes)} {model}) has no device in the schematic")
         if where not in groups:
             groups[where] = []
             kept.append(where)
         groups[where].append((nodes, params))
 
-    missing = [target["name"] for where, targets in wanted.items() if where not in groups for target in targets]
-    if missing:
-        raise MeasureError(f"{', '.join(missing)} not in the layout")
     lines = []
     for item in kept:
         if isinstance(item, str):
@@ -98,35 +84,26 @@ def merged(schematic, extracted):
     return "\n".join(lines) + "\n"
 
 
-def instances(targets, fingers):
-    """Each schematic device of a parallel group as its m instances of w and ng fingers. The fingers' drain and source
-    areas are summed on each node and shared among the instances by width."""
-    names = "+".join(target["name"] for target in targets)
-    wanted = sum(target["w"] * target["m"] for target in targets)
-    count = sum(target["ng"] * target["m"] for target in targets)
+def instances(target, fingers):
+    """The schematic's m instances of w and ng fingers, sharing the fingers' drain and source areas equally."""
+    drain, gate, source, bulk = target["nodes"]
     width = sum(value(params["w"]) for _, params in fingers)
-    if abs(width - wanted) > 0.01 * wanted:
-        raise MeasureError(f"{names}: the layout's fingers are {width * 1e6:.4g} um wide in all, the schematic's "
-                           f"{wanted * 1e6:.4g} um")
-    if len(fingers) != count:
-        raise MeasureError(f"{names}: the layout has {len(fingers)} fingers, the schematic {count}")
-    area, perimeter = {}, {}
+    if abs(width - target["w"] * target["m"]) > 0.01 * target["w"] * target["m"]:
+        raise MeasureError(f"{target['name']}: the layout's fingers are {width * 1e6:.4g} um wide in all, the schematic's "
+                           f"{target['w'] * target['m'] * 1e6:.4g} um")
+    if len(fingers) != target["ng"] * target["m"]:
+        raise MeasureError(f"{target['name']}: the layout has {len(fingers)} fingers, the schematic "
+                           f"{target['ng'] * target['m']}")
+    area, perimeter = {drain: 0.0, source: 0.0}, {drain: 0.0, source: 0.0}
     for nodes, params in fingers:
         for node, side in ((nodes[0], "d"), (nodes[2], "s")):
-            area[node] = area.get(node, 0.0) + value(params.get(f"a{side}", "0"))
-            perimeter[node] = perimeter.get(node, 0.0) + value(params.get(f"p{side}", "0"))
-    lines = []
-    for target in targets:
-        drain, gate, source, bulk = target["nodes"]
-        share = target["w"] / wanted
-        for index in range(target["m"]):
-            # A single copy keeps the schematic's own name, so @n probes on it still hold
-            name = target["name"] if target["m"] == 1 else f"{target['name']}_{index}"
-            lines.append(f"{name} {drain} {gate} {source} {bulk} {target['model']} w={target['w']:.6g} "
-                         f"l={target['l']} ng={target['ng']} ad={area.get(drain, 0.0) * share:.6g} "
-                         f"as={area.get(source, 0.0) * share:.6g} pd={perimeter.get(drain, 0.0) * share:.6g} "
-                         f"ps={perimeter.get(source, 0.0) * share:.6g} pre_layout=0")
-    return lines
+            area[node] += value(params.get(f"a{side}", "0"))
+            perimeter[node] += value(params.get(f"p{side}", "0"))
+    count = target["m"]
+    return [f"{target['name']}_{index} {drain} {gate} {source} {bulk} {target['model']} w={target['w']:.6g} "
+            f"l={target['l']} ng={target['ng']} ad={area[drain] / count:.6g} as={area[source] / count:.6g} "
+            f"pd={perimeter[drain] / count:.6g} ps={perimeter[source] / count:.6g} pre_layout=0"
+            for index in range(count)]
 
 
 def main(arguments):

@@ -19,27 +19,31 @@ C {lab_pin.sym} 20 -30 0 1 {name=l100 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -20 0 0 0 {name=l101 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 30 0 1 {name=l102 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 20 0 0 1 {name=l103 sig_type=std_logic lab=gnd}
-T {50 uA diode on iref: five 20 um x 4 um
-units, long for matching} 90 -25 0 0 0.2 0.2 {}
+T {50 uA diode on iref: 20 um x 4 um a
+finger, long for matching} 90 -25 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=MNTH l=4u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -30 0 1 {name=l104 sig_type=std_logic lab=ith}
 C {lab_pin.sym} 400 0 0 0 {name=l105 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 440 30 0 1 {name=l106 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 440 0 0 1 {name=l107 sig_type=std_logic lab=gnd}
-T {20 uA: two units of the diode} 510 -25 0 0 0.2 0.2 {}
+T {20 uA: two fingers of the diode} 510 -25 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 0 0 0 {name=MNDET l=4u w=100u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 -30 0 1 {name=l108 sig_type=std_logic lab=idet}
 C {lab_pin.sym} 820 0 0 0 {name=l109 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 860 30 0 1 {name=l110 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 860 0 0 1 {name=l111 sig_type=std_logic lab=gnd}
-T {50 uA: five units, 1% low at 0.32 V} 930 -25 0 0 0.2 0.2 {}
+T {50 uA: five fingers, 1% low at 0.32 V} 930 -25 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 0 0 0 {name=MNP l=4u w=600u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 1 {name=l112 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1240 0 0 0 {name=l113 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1280 30 0 1 {name=l114 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1280 0 0 1 {name=l115 sig_type=std_logic lab=gnd}
-T {300 uA into the PMOS diode, thirty units:
-sets the pbias slew and tau} 1350 -25 0 0 0.2 0.2 {}
+T {300 uA into the PMOS diode: sets the
+pbias slew and tau} 1350 -25 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1680 0 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1680 -30 0 1 {name=l116 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1680 30 0 1 {name=l117 sig_type=std_logic lab=gnd}
+T {iref wire} 1770 -25 0 0 0.2 0.2 {}
 T {PMOS DIODE AND FIXED LEGS} 0 170 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=MPREF l=1.5u w=3000u ng=150 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l118 sig_type=std_logic lab=vcc}
@@ -66,13 +70,18 @@ C {lab_pin.sym} 1280 230 0 1 {name=l130 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1240 260 0 0 {name=l131 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1280 290 0 1 {name=l132 sig_type=std_logic lab=iref2}
 C {lab_pin.sym} 1280 260 0 1 {name=l133 sig_type=std_logic lab=vcc}
-T {100 uA leg: five 20 uA units} 1350 235 0 0 0.2 0.2 {}
+T {100 uA leg: five 20 uA units as
+fingers} 1350 235 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 260 0 0 {name=MP2B l=1.5u w=1000u ng=50 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 230 0 1 {name=l134 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1660 260 0 0 {name=l135 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1700 290 0 1 {name=l136 sig_type=std_logic lab=iref2}
 C {lab_pin.sym} 1700 260 0 1 {name=l137 sig_type=std_logic lab=vcc}
 T {iref2 fixed leg} 1770 235 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 260 0 0 {name=CW2 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 2100 230 0 1 {name=l138 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 2100 290 0 1 {name=l139 sig_type=std_logic lab=gnd}
+T {pbias wire across the legs} 2190 235 0 0 0.2 0.2 {}
 T {SWITCHED LEGS} 0 430 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=MP1C l=1.5u w=800u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l140 sig_type=std_logic lab=vcc}
@@ -110,6 +119,10 @@ C {lab_pin.sym} 2080 520 0 0 {name=l161 sig_type=std_logic lab=psw}
 C {lab_pin.sym} 2120 550 0 1 {name=l162 sig_type=std_logic lab=iref2}
 C {lab_pin.sym} 2120 520 0 1 {name=l163 sig_type=std_logic lab=vcc}
 T {iref2 switched leg} 2190 495 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2520 520 0 0 {name=CW3 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 2520 490 0 1 {name=l164 sig_type=std_logic lab=psw}
+C {lab_pin.sym} 2520 550 0 1 {name=l165 sig_type=std_logic lab=gnd}
+T {psw wire} 2610 495 0 0 0.2 0.2 {}
 T {GATE SWITCHES AND CHARGE COMPENSATION} 0 690 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=MPPASS l=0.45u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l166 sig_type=std_logic lab=pbias}
@@ -156,3 +169,7 @@ C {lab_pin.sym} 2520 750 0 1 {name=l190 sig_type=std_logic lab=psw}
 C {lab_pin.sym} 2520 810 0 1 {name=l191 sig_type=std_logic lab=cpl}
 T {7.5 pF: a 2 V step on cpl moves psw from
 vcc to pbias, matched at tt} 2610 755 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2940 780 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2940 750 0 1 {name=l192 sig_type=std_logic lab=cpl}
+C {lab_pin.sym} 2940 810 0 1 {name=l193 sig_type=std_logic lab=gnd}
+T {cpl wire} 3030 755 0 0 0.2 0.2 {}

@@ -30,15 +30,13 @@ C {devices/lab_pin.sym} -20 300 0 0 {name=l8 lab=brep}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l9 lab=erep[4:0]}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l10 lab=gnd}
 T {replica: five separate Nx=1 devices at the array's density, 0.5 mA in high mode; each carries its own area draw, so the sum matches better than one device} 70 275 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 450 0 0 {name=RR[49:0] w=1u l=4.3u body=gnd model=rsil spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 420 0 1 {name=l11 lab=erep[4],srep[44:36],erep[3],srep[35:27],erep[2],srep[26:18],erep[1],srep[17:9],erep[0],srep[8:0]}
-C {devices/lab_pin.sym} 0 480 0 1 {name=l12 lab=srep[44:36],drep[4],srep[35:27],drep[3],srep[26:18],drep[2],srep[17:9],drep[1],srep[8:0],drep[0]}
-C {sg13g2_pr/rppd.sym} 200 450 0 0 {name=RRP[49:0] w=8u l=0.93u body=gnd model=rppd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 200 420 0 1 {name=l63 lab=drep[4],prep[44:36],drep[3],prep[35:27],drep[2],prep[26:18],drep[1],prep[17:9],drep[0],prep[8:0]}
-C {devices/lab_pin.sym} 200 480 0 1 {name=l64 lab=prep[44:36],gnd,prep[35:27],gnd,prep[26:18],gnd,prep[17:9],gnd,prep[8:0],gnd}
-T {775 ohm each, ten of the array's R1 and R1P units in series. The kit gives each resistor a fixed end resistance
-with no corner or mismatch, so a ballast of one long rsil and one short rppd would move the ratio to the array
-with sheet resistance} 70 425 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 0 450 0 0 {name=RR[4:0] w=1u l=55.2u body=gnd model=rsil spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 420 0 1 {name=l11 lab=erep[4:0]}
+C {devices/lab_pin.sym} 0 480 0 1 {name=l12 lab=drep[4:0]}
+C {sg13g2_pr/rppd.sym} 200 450 0 0 {name=RRP[4:0] w=1u l=1.25u body=gnd model=rppd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 200 420 0 1 {name=l63 lab=drep[4:0]}
+C {devices/lab_pin.sym} 200 480 0 1 {name=l64 lab=gnd}
+T {775 ohm, ten units of degeneration for Nx=1, split as the array's} 70 425 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RB2 w=1u l=20.5u body=gnd model=rppd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 570 0 1 {name=l13 lab=vb}
 C {devices/lab_pin.sym} 0 630 0 1 {name=l14 lab=brep}
@@ -77,14 +75,13 @@ C {devices/lab_pin.sym} 1380 300 0 0 {name=l36 lab=bref}
 C {devices/lab_pin.sym} 1420 330 0 1 {name=l37 lab=eref[3:0]}
 C {devices/lab_pin.sym} 1420 300 0 1 {name=l38 lab=gnd}
 T {four Nx=1 devices, 0.1 mA per emitter at 400 uA as the array (ratio 22.5)} 1470 275 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1400 450 0 0 {name=R3[39:0] w=1u l=4.3u body=gnd model=rsil spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1400 420 0 1 {name=l39 lab=eref[3],sref[35:27],eref[2],sref[26:18],eref[1],sref[17:9],eref[0],sref[8:0]}
-C {devices/lab_pin.sym} 1400 480 0 1 {name=l40 lab=sref[35:27],dref[3],sref[26:18],dref[2],sref[17:9],dref[1],sref[8:0],dref[0]}
-C {sg13g2_pr/rppd.sym} 1600 450 0 0 {name=R3P[39:0] w=8u l=0.93u body=gnd model=rppd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1600 420 0 1 {name=l65 lab=dref[3],pref[35:27],dref[2],pref[26:18],dref[1],pref[17:9],dref[0],pref[8:0]}
-C {devices/lab_pin.sym} 1600 480 0 1 {name=l66 lab=pref[35:27],gnd,pref[26:18],gnd,pref[17:9],gnd,pref[8:0],gnd}
-T {775 ohm each, ten of the array's R1 and R1P units in series, for the same drop as the array in both modes.
-Unit resistors keep the kit's fixed end resistance in the array's proportion at every corner} 1470 425 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1400 450 0 0 {name=R3[3:0] w=1u l=55.2u body=gnd model=rsil spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1400 420 0 1 {name=l39 lab=eref[3:0]}
+C {devices/lab_pin.sym} 1400 480 0 1 {name=l40 lab=dref[3:0]}
+C {sg13g2_pr/rppd.sym} 1600 450 0 0 {name=R3P[3:0] w=1u l=1.25u body=gnd model=rppd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1600 420 0 1 {name=l65 lab=dref[3:0]}
+C {devices/lab_pin.sym} 1600 480 0 1 {name=l66 lab=gnd}
+T {775 ohm each, ten units of degeneration split as the array's: same drop as the array in both modes} 1470 425 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 600 0 0 {name=RB1 w=0.5u l=12.9u body=gnd model=rppd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1400 570 0 1 {name=l41 lab=vb}
 C {devices/lab_pin.sym} 1400 630 0 1 {name=l42 lab=bref}

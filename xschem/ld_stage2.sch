@@ -27,10 +27,10 @@ C {devices/lab_pin.sym} -20 300 0 0 {name=l8 lab=brep}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l9 lab=erep[4:0]}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l10 lab=gnd}
 T {replica: five separate Nx=1 devices at the array's density, 0.5 mA in high mode; each carries its own area draw, so the sum matches better than one device} 70 275 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 450 0 0 {name=RR[49:0] w=4u l=0.93u body=gnd model=rppd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 420 0 1 {name=l11 lab=nrep[44:0],erep[4:0]}
-C {devices/lab_pin.sym} 0 480 0 1 {name=l12 lab=gnd*5,nrep[44:0]}
-T {778 ohm: ten R1 units in series per replica (RR[j], RR[j+5] ... RR[j+45]), so the ends and contacts track the array's ballast} 70 425 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 450 0 0 {name=RR[4:0] w=1u l=2.75u body=gnd model=rppd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 420 0 1 {name=l11 lab=erep[4:0]}
+C {devices/lab_pin.sym} 0 480 0 1 {name=l12 lab=gnd}
+T {779 ohm, ten units of ballast for Nx=1} 70 425 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 750 0 0 {name=RB2 w=1u l=84u body=gnd model=rppd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 720 0 1 {name=l15 lab=vb}
 C {devices/lab_pin.sym} 0 780 0 1 {name=l16 lab=brep}
@@ -46,10 +46,10 @@ C {sg13g2_pr/rppd.sym} 700 150 0 0 {name=R2 w=1u l=4u body=gnd model=rppd spicep
 C {devices/lab_pin.sym} 700 120 0 1 {name=l25 lab=vcc}
 C {devices/lab_pin.sym} 700 180 0 1 {name=l26 lab=g}
 T {1.1 kohm: damps the gate on vcc, no DC current} 770 125 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 300 0 0 {name=C1 w=31.6u l=31.6u model=cap_cmim spiceprefix=X m=10}
+C {sg13g2_pr/cap_cmim.sym} 700 300 0 0 {name=C1 w=50u l=50u model=cap_cmim spiceprefix=X m=4}
 C {devices/lab_pin.sym} 700 270 0 1 {name=l27 lab=g}
 C {devices/lab_pin.sym} 700 330 0 1 {name=l28 lab=gnd}
-T {15 pF: gate at RF ground, 3 x Cgs; one plate over each cascode, so that no gate reaches its plate through the length of the row} 770 275 0 0 0.2 0.2 {}
+T {15 pF: gate at RF ground, 3 x Cgs; four plates, since one MIM may not exceed 75 um a side} 770 275 0 0 0.2 0.2 {}
 T {MIRROR} 1360 -110 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 1400 0 0 0 {name=QF[7:0] Nx=10 model=npn13G2 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l31 lab=fc}
@@ -81,10 +81,10 @@ C {devices/lab_pin.sym} 1380 750 0 0 {name=l46 lab=bref}
 C {devices/lab_pin.sym} 1420 780 0 1 {name=l47 lab=eref[4:0]}
 C {devices/lab_pin.sym} 1420 750 0 1 {name=l48 lab=gnd}
 T {five Nx=1 devices, 0.1 mA per emitter at 500 uA as the array (ratio 100)} 1470 725 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 900 0 0 {name=R3[49:0] w=4u l=0.93u body=gnd model=rppd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1400 870 0 1 {name=l49 lab=nref[44:0],eref[4:0]}
-C {devices/lab_pin.sym} 1400 930 0 1 {name=l50 lab=gnd*5,nref[44:0]}
-T {same ballast drop as the array in both modes: ten R1 units in series per diode (R3[j], R3[j+5] ... R3[j+45]), so the ends and contacts track the array's ballast} 1470 875 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 900 0 0 {name=R3[4:0] w=1u l=2.75u body=gnd model=rppd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1400 870 0 1 {name=l49 lab=eref[4:0]}
+C {devices/lab_pin.sym} 1400 930 0 1 {name=l50 lab=gnd}
+T {same ballast drop as the array in both modes} 1470 875 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 1200 0 0 {name=RB1 w=1u l=84u body=gnd model=rppd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1400 1170 0 1 {name=l53 lab=vb}
 C {devices/lab_pin.sym} 1400 1230 0 1 {name=l54 lab=bref}

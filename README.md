@@ -10,8 +10,8 @@ output can be read at the analog test pin.
 Both stages are npn13G2 common-emitter arrays under an sg13_hv common-gate cascode whose gate sits on vcc, so no
 HBT sees more than its breakdown. Bias comes from ballasted diode-and-follower HBT mirrors fed by a switched
 sg13_hv current DAC, and a mode-switched shunt at the inter-stage node holds the gain between modes. The two
-stages, with their cascodes, mirrors and sense replicas, and the bias DAC are drawn in Magic and simulated as
-extracted; the other blocks are simulated from their schematics.
+stages, with their cascodes, mirrors and sense replicas, are drawn in Magic and simulated as extracted; the other
+blocks are simulated from their schematics.
 
 ## Block diagram
 
@@ -38,7 +38,7 @@ Each logic output of ld_seq drives an sg13g2_buf_2 at transistor level before it
 | rfout | RF out | 50 ohm load through the output match |
 | vcc | supply | RF supply, 1.9 to 2.1 V. With vcc up and vddl absent the part rests in low mode (both stages at their low-mode bias) |
 | vddl | supply | logic supply, 1.08 to 1.32 V, rising before or after vcc |
-| gnd | ground | one ground, with 0.1 nH or less to the ground of the source and load |
+| gnd | ground | one ground |
 | iref | analog in | 50 uA sourced into an sg13_hv NMOS diode |
 | mode | logic in, static | 1 selects high mode |
 | test | logic in, static | 1 starts the self-test, 0 holds the sequencer in reset; low while vddl rises and for two clocks after |
@@ -48,15 +48,15 @@ Each logic output of ld_seq drives an sg13g2_buf_2 at transistor level before it
 
 ## Results
 
-Both stages and the DAC are simulated as drawn and extracted (capacitance only, from Magic, with the MOS fingers
-merged back into the schematic's devices), and every other block from its schematic, in ngspice on the kit's models. The RF
+Both stages are simulated as drawn and extracted (capacitance only, from Magic, with the MOS fingers merged back
+into the schematic's devices), and every other block from its schematic, in ngspice on the kit's models. The RF
 figures come from the transistors, except the model rows (model_op1db_high and aclr), which come from the
 real-number model fitted at the corner. The RF transients integrate trapezoidally. The sequencer's rows come from
 its own bench in Icarus, against the real-number model of the bias path, and from its OpenROAD flow. Each was
 printed by the bench named beside it in one whole `make test` on a clean clone, over the corners of the lock (tt,
 slow_hot, slow_cold, fast_cold) and ten mismatch samples at tt. Where a row holds at several corners, the worst
 figure is given with its corner. `make test` leaves the full tables in build/signoff/NAME/spec/table.md, where the
-whole driver's rows read "on the schematic" because the blocks other than the drawn three stay schematics.
+whole driver's rows read "on the schematic" because the blocks other than the stages stay schematics.
 
 | Row | Figure | Corner | Limit | Bench |
 |---|---|---|---|---|
@@ -109,45 +109,29 @@ drawn without its ballast) fails the block's LVS, and the planted logic fault fa
 
 Every row of the lock and of the project is met. signoff/pending, which CI prints before it runs, lists what is
 not met yet. The model bench's low-mode small-signal gain at slow hot moves 0.063 dB when its step is halved, over
-the 0.05 dB that a converged RF figure may move (first attempt in the design notes). Two readings of the current
-limits that the strap check applies are our own (contact bars, TopVia2), and the band bank is not built yet. The datasheet (doc/datasheet.rst) gives the results per mode and corner, the model, the efficiency and the
+the 0.05 dB that a converged RF figure may move (first attempt in the design notes). The drawn stages' current
+density, their ballasts built from unit resistors, stage 2's grounds, the drawn DAC and the band bank are not built
+yet. The datasheet (doc/datasheet.rst) gives the results per mode and corner, the model, the efficiency and the
 production self-test.
 
 ## Drawn core
 
-The two stages and the bias DAC are drawn in Magic Tcl (layout/ld_stage1.tcl, layout/ld_stage2.tcl,
-layout/ld_dac.tcl), from IHP's KLayout PCells made one at a time and wired by hand-placed straps. In each stage the
-array units, the reference units and the replica units stand at one pitch and orientation in one row, the
-reference and replica units interleaved in mirrored pairs about the row's centre, with a dummy unit at each end.
-Stage 1's row holds a third dummy beside its centre, at slot 11, since nine array, five replica and four reference
-units cannot all stand in mirrored pairs in 21 slots. The replica and reference centroids lie on the row's centre
-and the array's 2.8 um from it. Each array unit's ballast sits under its emitter, and each reference and replica
-ballast is a string of ten of the array's unit resistors, so the kit's end resistance tracks. The cascode and its
-gate network lie along the array, and a substrate ring surrounds each block. Stage 2's ground rail has five pins
-along the row and its gate capacitor one plate over each cascode, and both stages' input rails are fed at their
-middle. The DAC holds its PMOS legs and diode as 60 alike units in two rows, in pairs placed point-symmetric about
-the array's centre, and its NMOS diode and sinks as 42 units in one mirrored row, with dummies at the row ends.
+The two stages are drawn in Magic Tcl (layout/ld_stage1.tcl, layout/ld_stage2.tcl), from IHP's KLayout PCells
+made one at a time and wired by hand-placed straps. In each, the array units, the reference units and the replica
+units stand at one pitch and orientation in one row, the reference and replica units interleaved in mirrored
+pairs about the row's centre, with a dummy unit at each end. Each unit's ballast sits under its emitter, the
+cascode and its gate network lie along the array, and a substrate ring surrounds the block. Each block has its own
+configuration of kind analog.
 
-Each block has its own configuration of kind analog with one row on the block alone: each stage's mirror loop and
-the DAC's mode ratio (benches/blocks/dac_ratio.sp, the DAC with its mode lines driven at the rails).
-`python3 layout/straps.py` (`make straps`, and the first step of `make test`) measures every strap that carries
-bias current on the built layouts and fails where one exceeds the kit's current density. The table in
-layout/straps.txt gives each strap's current and its source, and the design notes give the measured table. The
-extraction holds no inductance. `make inductance` runs the S-parameter benches with the straps' estimated
-inductance and 0 to 0.3 nH of ground inductance on the whole IP, outside CI. The S-parameter rows hold up to 0.1 nH
-(design notes).
-
-| Block | Size | Area | Wiring capacitance | DRC | LVS | Row on the block |
+| Block | Size | Area | Wiring capacitance | DRC | LVS | Loop margin, extracted |
 |---|---|---|---|---|---|---|
-| ld_stage1 | 712 by 159 um | 113,545 um2 | 1,247 fF | no errors | match | loop margin 54.5 deg (fast cold) |
-| ld_stage2 | 568 by 117 um | 66,497 um2 | STAGE2FF | no errors | match | loop margin STAGE2PM deg (fast cold) |
-| ld_dac | 812 by 105 um | 85,147 um2 | 4,535 fF | no errors | match | mode ratio 2.49999, 2.4916 to 2.5059 over ten samples |
+| ld_stage1 | 712 by 159 um | 113,545 um2 | 856 fF | no errors | match | 54.5 deg (fast cold) |
+| ld_stage2 | 669 by 111 um | 74,306 um2 | 2,185 fF | no errors | match | 50.9 deg (fast cold) |
 
 The pictures are generated by `make layout-plots` from the drawn GDS.
 
 ![ld_stage1](doc/ld_stage1_layout.png)
 ![ld_stage2](doc/ld_stage2_layout.png)
-![ld_dac](doc/ld_dac_layout.png)
 
 ## Sequencer
 
@@ -247,14 +231,14 @@ Two commands do all the set-up on a fresh machine:
 
 - `make main` installs what the build uses, builds the netlists and the sequencer model, and runs the whole driver
   at the typical corner. It prints the gain in each mode (modestep) and the self-test result (selftest).
-- `make test` does the same set-up, draws the three blocks (`make layout`), checks their straps' current density,
-  runs `signoff run` on every configuration in signoff/ (each drawn block, then the whole driver) over every
-  corner, sample and planted fault, and then the project's own tests with pytest. CI runs it through .ci/run.
+- `make test` does the same set-up, draws the stages (`make layout`), runs `signoff run` on every configuration in
+  signoff/ (each drawn stage, then the whole driver) over every corner, sample and planted fault, and then the
+  project's own tests with pytest. CI runs it through .ci/run.
 
 A block bench in benches/blocks runs alone with `CELLS="ld_dac ld_level_shift" scripts/blocksim
 benches/blocks/dac.sp tt`, after `make netlists`. `make crossings` runs every block bench at the crossings of the
 ranges, outside CI, and `make layout-plots` remakes the layout pictures in doc/ (generated files) from the drawn
-blocks. `make inductance` runs the S-parameter benches with ground and input inductance, outside CI. `make model-params` runs the model bench at tt and copies its fit to model/ld_model_params.sv, and `make
+stages. `make model-params` runs the model bench at tt and copies its fit to model/ld_model_params.sv, and `make
 plots` remakes the datasheet's plots from the `signoff sim` runs that each script names (matplotlib, from
 requirements-doc.txt, is installed for it only). `make convergence` runs each RF deck bench at its time step and
 at half of it, at slow hot and fast cold, outside CI, and fails where a figure moves more than 0.05 dB or 1%. The
@@ -300,14 +284,14 @@ extraction), the packages' installation and pytest.
 | Folder | Contents |
 |---|---|
 | xschem/ | the leaf cells, one block a file, with the reason for each size beside the device |
-| layout/ | the Magic Tcl script of each drawn block, the script that makes IHP's PCells for them, the plot script, and the strap table with its current-density check |
+| layout/ | the Magic Tcl script of each drawn stage, the script that makes IHP's PCells for them, and the plot script |
 | spice/ | the top level (ld_core and ledge_drive) and the coil model |
 | rtl/ | the sequencer and its co-simulation wrapper |
 | model/ | the real-number model of the whole driver: the bias and self-test path, the RF path's AM-AM and AM-PM, the top level with the sequencer's RTL, and the typical corner's fitted parameters (a generated file) |
 | flow/ | the sequencer's OpenROAD flow: configuration, constraints, hooks and the script that runs it |
 | benches/ | the decks that signoff runs; benches/blocks holds the block benches, which scripts/blocksim and scripts/crossings run |
 | python/ | the measurements that ngspice cannot make by itself (fundamental by DFT, settling, P1dB, K, window margins, loop gain), the merge of the extracted stages' MOS fingers, the sequencer bench's runner, the flow's report reader, the model bench (settled stepped sweep, fit, ACLR), the efficiency bench and the datasheet's plot scripts (python/plots) |
-| signoff/ | the configurations (the whole driver, and each drawn block), the locked limits and the pending list |
+| signoff/ | the configurations (the whole driver, and each drawn stage), the locked limits and the pending list |
 | tests/ | pytest tests of the measurements and readers, the sequencer's benches in tests/logic, test inputs in tests/cases, planted faults in tests/faults |
 | doc/ | the datasheet, the design review, the design notes, the layout pictures and the datasheet's plots |
 
