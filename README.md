@@ -246,17 +246,18 @@ model bench runs at half its step with `signoff sim signoff/ledge_drive.toml mod
 
 ## CPU time of the benches
 
-The last whole run of `.ci/run` on a clean clone (empty HOME, ../shared beside it) took 23.5 minutes and 88.9 CPU
-minutes (87.9 user, 1.1 sys of `time .ci/run`), against the 100 CPU minutes and 30 minutes of wall time that CI
-must fit, and ended in SIGNOFF PASS for all three configurations with 290 pytest tests passed. It ran six runs at a
-time (`JOBS`, at most six, or the machine's cores if fewer), one ngspice thread a run. The run before it, with
-modestep on Gear at 3.2 ps and one fault not yet caught, took 26 minutes and 100.8 CPU minutes while other runs
+A whole run of `.ci/run` on a clean clone (empty HOME, ../shared beside it) took 23.5 minutes and 88.9 CPU minutes
+(87.9 user, 1.1 sys of `time .ci/run`), against the 100 CPU minutes and 30 minutes of wall time that CI must fit,
+and ended in SIGNOFF PASS for all three configurations with 290 pytest tests passed. The last one, of the same
+design and benches, took 24.4 minutes and 93.2 CPU minutes (92.1 user, 1.1 sys) with the same verdicts. Both ran six
+runs at a time (`JOBS`, at most six, or the machine's cores if fewer), one ngspice thread a run. An earlier run,
+with modestep on Gear at 3.2 ps and one fault not yet caught, took 26 minutes and 100.8 CPU minutes while other runs
 shared the machine. Clean-clone runs of nearly the same decks have varied by a tenth from run to run on this
 machine.
 
-The table gives each bench's time in that run, from its run folders' first and last files, so each figure is good
-to about 10%. Runs that share the machine with five others take longer than alone: the model bench took 4.3 to
-4.8 minutes a corner among the corners' runs and about 2 minutes in the fault runs at the end.
+The table gives each bench's time in the first of these runs, from its run folders' first and last files, so each
+figure is good to about 10%. Runs that share the machine with five others take longer than alone: the model bench
+took 4.3 to 4.8 minutes a corner among the corners' runs and about 2 minutes in the fault runs at the end.
 
 | Bench | Time of one run | Runs | In all | What it simulates |
 |---|---|---|---|---|
