@@ -370,17 +370,18 @@ an empty HOME:
 
 * **The repaired drawn core made CI half as slow again (first attempt).** We drew the repairs of the layout review
   (straps within the kit's current density, reference and replica ballasts as strings of ten array units in both
-  stages, five ground pins and a split gate capacitor on stage 2) and the DAC, and every row held at tt. A
-  clean-clone run then took 143 CPU minutes and 37 minutes of wall time, against 85 and 23 before, and failed
-  three ways: the model bench's low-mode sweep at slow hot ended 2.86 dB into compression, short of the 3 dB that
-  its fit needs, the DAC fault's model run at slow hot found no operating point without KLU, and the time. modestep
-  at tt took 149 CPU seconds with the old stages, 166 with the new stage 2, 177 with the new stage 1 and 224 with
-  both. The stages' extracted netlists grew from 298 to 1,444 capacitors (stage 1) and 824 to 2,054 (stage 2),
-  and by 260 kit resistors in the strings. The resistors' model, not the capacitors, takes the time. Run alone at
-  tt, the repaired core's modestep deck took 187 CPU seconds, 177 with its 1,900 coupling capacitors under 0.1 fF
-  left out, and 143 with every unit resistor of the ballasts as an ideal resistor of the same value (timing runs
-  only). The repair is kept out of this release, and signoff/pending holds its rows. The next attempt has to cut
-  the cost of the kit's resistor model in the transients or find the time elsewhere.
+  stages, five ground pins and a split gate capacitor on stage 2) and the DAC, all simulated extracted. A
+  clean-clone run then took 143 CPU minutes and 37 minutes of wall time, against 85 and 23 before. Every row held at
+  tt, and it failed three ways: the model bench's low-mode sweep at slow hot ended 2.86 dB into compression, short
+  of the 3 dB that its fit needs, the DAC fault's model run at slow hot found no operating point without KLU, and
+  the time. signoff's modestep at tt, three runs at a time, took 149 CPU seconds with the old stages, 166 with the
+  new stage 2, 177 with the new stage 1 and 224 with both. The stages' extracted netlists grew from 298 to 1,444
+  capacitors (stage 1) and 824 to 2,054 (stage 2), and by 260 kit resistors in the strings. The resistors' model,
+  not the capacitors, takes the time. Run alone by ngspice at tt, the repaired core's extracted modestep deck took
+  187 CPU seconds, 177 with its 1,900 capacitors under 0.1 fF left out, and 143 with every unit resistor of the
+  ballasts as an ideal resistor of about the same value (timing runs only). The repair is kept out of this release,
+  and signoff/pending holds its rows. The next attempt has to cut the cost of the kit's resistor model in the
+  transients or find the time elsewhere.
 
 The README gives each bench's share. modestep, detector and the two compression benches are now 45 of the 71
 minutes.
