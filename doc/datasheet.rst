@@ -115,6 +115,10 @@ vcc and vddl may rise in either order. With vcc up and vddl absent the part rest
 their low-mode bias. test must stay low while vddl rises and for two clocks after. Outside test mode the mode pin
 reaches the stages through gates, so no clock is needed.
 
+Every figure holds with gnd tied directly to the ground to which the RF source, the load and both supplies return.
+Inductance in common with that ground lowers K quickly, and no tolerated value is given. ngspice reads a node named
+gnd as node 0 inside every subcircuit, so an impedance placed at the gnd pin has no effect in simulation.
+
 The design is signed off at the four corners below, which are those of the specification's lock, and at ten
 fixed-seed mismatch samples at tt for the self-test and the mode ratio. Passives and HBTs take the kit's typical,
 worst-case (wcs) or best-case (bcs) models.

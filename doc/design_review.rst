@@ -366,3 +366,22 @@ bench, the ACLR code and the datasheet. None changes the architecture. Each fix 
      - Minor
      - The documents say so and give the model bench's settled DC power at P1dB.
      - README and datasheet.
+
+Review of the conditions of use
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - Inductance in common between gnd and the ground of the ports and supplies lowers K below 1 at 0.2 nH, and
+       no document said so.
+     - Moderate
+     - The datasheet's operating conditions state the ground connection that every figure assumes.
+     - Datasheet.

@@ -38,7 +38,7 @@ Each logic output of ld_seq drives an sg13g2_buf_2 at transistor level before it
 | rfout | RF out | 50 ohm load through the output match |
 | vcc | supply | RF supply, 1.9 to 2.1 V. With vcc up and vddl absent the part rests in low mode (both stages at their low-mode bias) |
 | vddl | supply | logic supply, 1.08 to 1.32 V, rising before or after vcc |
-| gnd | ground | one ground |
+| gnd | ground | one ground, tied as the datasheet's operating conditions say |
 | iref | analog in | 50 uA sourced into an sg13_hv NMOS diode |
 | mode | logic in, static | 1 selects high mode |
 | test | logic in, static | 1 starts the self-test, 0 holds the sequencer in reset; low while vddl rises and for two clocks after |
