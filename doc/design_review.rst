@@ -380,8 +380,8 @@ Review of the conditions of use
      - Fix, or reason for none
      - Covered by
    * - G1
-     - Inductance in common between gnd and the ground of the ports and supplies lowers K below 1 at 0.2 nH, and
-       no document said so.
+     - Inductance in common between gnd and the ground of the ports and supplies lowers K quickly, and no
+       document said so.
      - Moderate
-     - The datasheet's operating conditions state the ground connection that every figure assumes.
-     - Datasheet.
+     - The datasheet states the ground connection that every figure assumes.
+     - Datasheet. No bench can show it.
