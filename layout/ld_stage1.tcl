@@ -20,6 +20,7 @@ set devices {
     s1_m1:nmosHV:w=54u,l=0.45u,ng=6
     s1_ringh:ptap1:w=712u,l=1.2u
     s1_ringv:ptap1:w=1.2u,l=155.8u
+    s1_tapc:ptap1:w=80u,l=1.2u
 }
 file mkdir $dev
 exec -ignorestderr klayout -b -r layout/pcells.py -rd out=$dev -rd cells=[join $devices " "]
@@ -268,6 +269,14 @@ for {set i 0} {$i < 10} {incr i} {
 }
 r m4 206.0 25.0 284.0 33.0
 r m1 203.0 [expr {$y_m1 + 11.0}] 291.1 [expr {$y_m1 + 11.6}]
+
+# A tie strip above the row keeps the cascodes' drains within 20 um of a substrate tie (LU.b), which the npn
+# cells' ties below are not. It returns to the ring's top side at both ends.
+set y_tc [expr {$y_m1 + 18.0}]
+place s1_tapc 205.0 $y_tc
+r m1 205.0 $y_tc 285.0 [expr {$y_tc + 1.2}]
+r m1 205.0 $y_tc 206.2 76.4
+r m1 283.8 $y_tc 285.0 76.4
 
 # C1 from g (top plate) to ground (bottom plate)
 place s1_c1 148.0 20.0

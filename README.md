@@ -120,8 +120,9 @@ The two stages are drawn in Magic Tcl (layout/ld_stage1.tcl, layout/ld_stage2.tc
 made one at a time and wired by hand-placed straps. In each, the array units, the reference units and the replica
 units stand at one pitch and orientation in one row, the reference and replica units interleaved in mirrored
 pairs about the row's centre, with a dummy unit at each end. Each unit's ballast sits under its emitter, the
-cascode and its gate network lie along the array, and a substrate ring surrounds the block. Each block has its own
-configuration of kind analog.
+cascode and its gate network lie along the array, and a substrate ring surrounds the block. In stage 1 a tie strip
+above the cascode keeps every part of its NMOS within the kit's 20 um latch-up distance of a substrate tie (LU.b),
+since the ring and the npn cells' own ties lie further off. Each block has its own configuration of kind analog.
 
 | Block | Size | Area | Wiring capacitance | DRC | LVS | Loop margin, extracted |
 |---|---|---|---|---|---|---|
